@@ -1,0 +1,24 @@
+* bench parts shared by every deck
+.include ../spice/vr_ldo.spice
+.include ../spice/vr_ldo_open.spice
+.include ../spice/vr_core.spice
+.include ../build/netlist/vr_ea.spice
+.include ../build/netlist/vr_shb.spice
+.include ../build/netlist/vr_comp.spice
+.include ../build/netlist/vr_buf.spice
+.include ../build/netlist/vr_pass.spice
+.include ../build/netlist/vr_fb.spice
+.include ../build/netlist/vr_en.spice
+* Give every node 1 TOhm to ground and start the operating point from gmin stepping. Without both,
+* the operating point of the enable latch and its timers often fails or lands in a state far from
+* regulation. The shunts leak about 3 pA a node.
+.options method=gear reltol=1e-4 noopiter rshunt=1e12
+
+* supply resistance and reference through 10 kOhm (each deck sets vsupply)
+rsupply vsup vin 50m
+vrefsrc vrefs 0 1.2
+rref vrefs vref 10k
+
+* output capacitor, 1 uF with 10 mOhm ESR
+cout vout esr 1u
+resr esr 0 10m

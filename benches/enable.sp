@@ -1,0 +1,18 @@
+* start-up from the en edge into 2.5 kOhm
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 pwl(0 0 5u 0 5.1u 1.2)
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+rload vout 0 2.5k
+
+.control
+save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 20n 250u
+let vea = v(xdut.xopen.vea)
+wrdata enable.txt v(vout) v(en) vea i(vsupply)
+.endc
+.end

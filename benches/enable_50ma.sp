@@ -1,0 +1,18 @@
+* start-up from the en edge into 50 Ohm (50 mA at 2.5 V)
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 pwl(0 0 5u 0 5.1u 1.2)
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+rload vout 0 50
+
+.control
+save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 20n 400u
+let vea = v(xdut.xopen.vea)
+wrdata enable.txt v(vout) v(en) vea i(vsupply)
+.endc
+.end

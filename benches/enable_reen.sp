@@ -1,0 +1,22 @@
+* en low for 70 us at 1 mA, then high again with vout still near 2.43 V
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 pwl(0 1.2 20u 1.2 20.1u 0 90u 0 90.1u 1.2)
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+rload vout 0 2.5k
+
+* start the operating point in regulation, released and with the bias core on
+.nodeset v(vout)=2.5 v(xdut.fb)=1.2 v(xdut.xopen.ss)=0 v(xdut.xopen.en_i)={vdd}
++ v(xdut.xopen.xcore.xshb.nb)=0.6 v(xdut.xopen.xcore.xshb.pb)={vdd - 0.9}
+
+.control
+save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 20n 350u
+let vea = v(xdut.xopen.vea)
+wrdata enable.txt v(vout) v(en) vea i(vsupply)
+.endc
+.end

@@ -1,0 +1,18 @@
+* vin ramped from 0 in 10 us with en already high, 2.5 kOhm load
+.include common.inc
+vsupply vsup 0 pwl(0 0 10u {vdd})
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+rload vout 0 2.5k
+
+.control
+save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 20n 250u uic
+let vea = v(xdut.xopen.vea)
+wrdata enable.txt v(vout) v(en) vea i(vsupply)
+.endc
+.end

@@ -1,0 +1,20 @@
+* input current at no load, from a settled transient
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+
+* start the operating point in regulation, released and with the bias core on
+.nodeset v(vout)=2.5 v(xdut.fb)=1.2 v(xdut.xopen.ss)=0 v(xdut.xopen.en_i)={vdd}
++ v(xdut.xopen.xcore.xshb.nb)=0.6 v(xdut.xopen.xcore.xshb.pb)={vdd - 0.9}
+
+.control
+save i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 100n 200u
+wrdata iq.txt i(vsupply)
+.endc
+.end

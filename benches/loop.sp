@@ -1,0 +1,42 @@
+* loop gain at iload, Tian's two injections between fbo and fbi
+.include common.inc
+vsupply vsup 0 {vdd}
+.param iload=10m
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 fbo fbi vr_ldo_open
+* resistive load, iload at 2.5 V
+rload vout 0 {2.5 / max(iload, 1n)}
+
+* series and shunt probes
+vprobe fbi fbo dc 0 ac 0
+iprobe 0 fbo dc 0 ac 0
+
+* start the operating point in regulation, released and with the bias core on
+.nodeset v(vout)=2.5 v(fbo)=1.2 v(fbi)=1.2 v(xdut.ss)=0 v(xdut.en_i)={vdd}
++ v(xdut.xcore.xshb.nb)=0.6 v(xdut.xcore.xshb.pb)={vdd - 0.9}
+
+.control
+save v(fbo) v(fbi) i(vprobe) v(vout)
+
+* operating point, checked by measure.py
+op
+let vop = v(vout)
+echo "$&vop" > op_vout.txt
+set wr_singlescale
+set wr_vecnames
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 20 1m 100meg
+wrdata loop_v.txt v(fbo) v(fbi)
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1m 100meg
+wrdata loop_i.txt i(vprobe)
+.endc
+.end

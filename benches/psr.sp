@@ -1,0 +1,29 @@
+* supply rejection at iload
+.include common.inc
+vsupply vsup 0 {vdd}
+.param iload=50m
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+* resistive load, iload at 2.5 V
+rload vout 0 {2.5 / max(iload, 1n)}
+
+* start the operating point in regulation, released and with the bias core on
+.nodeset v(vout)=2.5 v(xdut.fb)=1.2 v(xdut.xopen.ss)=0 v(xdut.xopen.en_i)={vdd}
++ v(xdut.xopen.xcore.xshb.nb)=0.6 v(xdut.xopen.xcore.xshb.pb)={vdd - 0.9}
+
+.control
+save v(vout) v(vin)
+
+* operating point, checked by measure.py
+op
+let vop = v(vout)
+echo "$&vop" > op_vout.txt
+set wr_singlescale
+set wr_vecnames
+alter @vsupply[acmag] = 1
+ac dec 20 100 10meg
+wrdata psr.txt v(vout) v(vin)
+.endc
+.end

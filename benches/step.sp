@@ -1,0 +1,22 @@
+* load step 1 to 50 mA and back, 300 ns edges
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
+
+* start the operating point in regulation, released and with the bias core on
+.nodeset v(vout)=2.5 v(xdut.fb)=1.2 v(xdut.xopen.ss)=0 v(xdut.xopen.en_i)={vdd}
++ v(xdut.xopen.xcore.xshb.nb)=0.6 v(xdut.xopen.xcore.xshb.pb)={vdd - 0.9}
+
+.control
+save v(vout) v(xdut.xopen.vea)
+set wr_singlescale
+set wr_vecnames
+tran 10n 200u
+let vea = v(xdut.xopen.vea)
+wrdata step.txt v(vout) vea
+.endc
+.end

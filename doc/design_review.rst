@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand calculation against the
+specification. Each failing case below was fixed in the plan, and the table names the row or run
+of signoff/vesper-rail.toml that covers it. A covering row that is not met yet is listed in
+signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff_hot, en edge at 1 mA: the amplifier rails vea, the buffer pulls vg down at over 1 V/us and
+       the limiter acting through vea is too slow, so the pass peaks at 100 to 170 mA.
+     - serious
+     - While soft start is armed (ss), vr_buf caps its pull-down at a few microamps, so the limiter
+       holds the pass from its first microamp.
+     - row enable_inrush (bench enable) at every corner
+   * - R2
+     - I_ss taken from the PTAT/R reference spreads 2x. At ss_cold, enabling into 50 mA holds vout
+       near 1.75 V and the limit never releases.
+     - serious
+     - I_ss comes from vref over an rppd resistor in vr_en, and the limit is released 200 us after
+       arming in any case.
+     - rows enable_settle, enable_inrush, enable_into_50ma (bench enable_50ma) and en_glitch_50ma
+       (bench enable_glitch)
+   * - R3
+     - ss_cold, 10 mA: R_Z + M_Z near 1 MOhm with 0.1 pF at vea puts the vea pole on the crossover,
+       about 43 degrees at 10 mA and 37 at 15 mA.
+     - serious
+     - R_Z + M_Z at most 0.5 MOhm from 10 mA up, vea capacitance at most 0.15 pF, design runs at
+       15 and 25 mA.
+     - row phase_margin at 10 mA; row pm_design_loads (loop at 0, 15 and 25 mA)
+   * - R4
+     - ss_cold, 50 mA: Cff lifts beta toward 1 and doubles the crossover, while the gate pole was
+       placed for the table's crossover, about 41 degrees.
+     - serious
+     - Pole budgets use the crossover with Cff's beta, and the 80 pF gate budget counts every
+       capacitance on vg. Cff (0.1 pF) keeps its pair above 6 MHz.
+     - row phase_margin at 50 mA; row buffer_overshoot
+   * - R5
+     - 50 mA, ss_hot against ff_cold: pass gm spread, Cff straddling the crossover and mismatch give
+       a bandwidth spread of 2.1 to 2.4.
+     - serious
+     - Cff's pair stays three times clear of the crossover, and I_max's temperature coefficient
+       cancels the pass's mobility.
+     - goal ugb_50ma_spread (rows ugb_50ma_low and ugb_50ma_high, 8 samples at every corner)
+   * - R6
+     - ff_hot, end of soft start: a class-A pull-up of 8 uA lifts the gate too slowly, vout
+       overshoots about 70 mV and settles in about 110 us.
+     - moderate
+     - vr_buf has a class-AB pull-up of at least 50 uA while vg rises.
+     - row enable_settle at every corner
+   * - R7
+     - The dynamic branch was sized for 20 uA (about 17 pF on vg), while the clamp passes less than
+       3 uA of it.
+     - moderate
+     - C_dyn is sized for the clamp's headroom and counted on vg.
+     - row undershoot; row phase_margin at 50 mA
+   * - R8
+     - A one-unit limiter sense device gives 2.6 to 4.2% current sigma, so I_ss at 3 sigma leaves
+       its window.
+     - moderate
+     - isl is eight units of the pass array.
+     - mismatch sweep of the enable bench at ff_hot and ss_cold (not built yet, listed in
+       signoff/pending)
+   * - R9
+     - M_Z as the only high resistance carries 5 to 35 nA near threshold, so vea leaves C_Z behind
+       for 25 to 50 us after a step.
+     - moderate
+     - The high resistance is a kit resistor (rhigh) and M_Z a strong-inversion shunt across part
+       of it.
+     - benches step and enable report vea_ring_mv
+   * - R10
+     - vin ramps 0 to 3.3 V in 10 us with en high, the latch wakes released and vout follows vin
+       at about 330 mA.
+     - moderate
+     - A power-on reset from vin arms the soft start, which is the latch's wake-up state.
+     - row vin_ramp_inrush (bench enable_vinramp)
+   * - R11
+     - An idle-current bench that starts from an en edge at no load needs milliseconds to drain
+       the end-of-ramp overshoot through the divider.
+     - note
+     - Benches that start in regulation start with the soft start released.
+     - bench iq
+   * - S1
+     - Re-enabling at 1 mA with vout still at 2.43 V: fbh is already above vref, so the release
+       count starts at once and the limit can let go before the pass conducts.
+     - serious
+     - No release earlier than about 40 us after arming.
+     - row reenable_inrush (bench enable_reen)
+   * - S2
+     - No loop run between 0.1 and 10 mA. With M_Z still off at 3 mA, the vea pole falls near the
+       crossover and the margin drops to about 15 degrees.
+     - serious
+     - Loop runs at 0.3, 1, 3 and 5 mA at every corner, held to 45 degrees.
+     - row pm_midload
+   * - S3
+     - The buffer bench in the closed loop has no final level: the main loop returns vg to its
+       start, so overshoot against the final change is meaningless.
+     - moderate
+     - The buffer bench runs on vr_ldo_open with fbi held at its settled level, and overshoot is
+       taken against vg's new level.
+     - row buffer_overshoot (bench buffer)

@@ -1,0 +1,5 @@
+* vr_ldo: the regulator
+
+.subckt vr_ldo vin vout vref en gnd
+xopen vin vout vref en gnd fb fb vr_ldo_open
+.ends vr_ldo

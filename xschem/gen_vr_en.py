@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Write vr_en.sch, the enable path, from the device list below."""
+from pathlib import Path
+
+OUT = Path(__file__).with_name("vr_en.sch")
+
+# sizes tuned in simulation
+P = {
+    'ng_a1': 1,
+    'w_a1': "2.4u",
+    'c_d': "121u",
+    'l_rd1': "1856u",
+    'l_rd2': "1984u",
+    'l_rref': "2171u",
+    'l_rtap': "197u",
+    'w_lvt': "3.2u",
+    'len_lim': "120u",
+    'len_hys': "17u",
+    'c_fl': "41u",
+    'c_mx': "74u",
+}
+
+groups = []   # (title, [devices])
+cur = None
+
+
+def group(title, note=""):
+    global cur
+    cur = []
+    groups.append((title, cur, note))
+
+
+def nm(name, d, g, s, w, l, ng=1, why="", b="gnd"):
+    cur.append(("n", name, dict(w=w, l=l, ng=ng), dict(D=d, G=g, S=s, B=b), why))
+
+
+def pm(name, s, g, d, w, l, ng=1, why="", b="vin"):
+    cur.append(("p", name, dict(w=w, l=l, ng=ng), dict(S=s, G=g, D=d, B=b), why))
+
+
+def res(name, p, m, w, l, why=""):
+    cur.append(("r", name, dict(w=w, l=l), dict(P=p, M=m), why))
+
+
+def cap(name, c0, c1, w, l, why=""):
+    cur.append(("c", name, dict(w=w, l=l), dict(c0=c0, c1=c1), why))
+
+
+def inv(name, a, y, wp="1u", wn="0.5u", l="0.45u", why="logic inverter"):
+    pm(name + "p", "vin", a, y, wp, l, why=why)
+    nm(name + "n", y, a, "gnd", wn, l, why=why)
+
+
+def nand2(name, a, b, y, wp="1u", wn="1u", l="0.45u", why="logic gate"):
+    pm(name + "pa", "vin", a, y, wp, l, why=why)
+    pm(name + "pb", "vin", b, y, wp, l, why=why)
+    nm(name + "na", y, a, name.lower() + "_x", wn, l, why=why)
+    nm(name + "nb", name.lower() + "_x", b, "gnd", wn, l, why=why)
+
+
+def nor2(name, a, b, y, wp="2u", wn="0.5u", l="0.45u", why="logic gate"):
+    pm(name + "pa", "vin", a, name.lower() + "_x", wp, l, why=why)
+    pm(name + "pb", name.lower() + "_x", b, y, wp, l, why=why)
+    nm(name + "na", y, a, "gnd", wn, l, why=why)
+    nm(name + "nb", y, b, "gnd", wn, l, why=why)
+
+
+def S(key, default):
+    return P.get(key, default)
+
+
+# ---------------------------------------------------------------- EN input
+group("EN input with hysteresis")
+pm("MENS", "vin", "en", "en_y", "1u", "0.45u", why="cuts the load when en is at vin")
+pm("MENL", "en_y", "gnd", "en_x", "0.45u", S("len_lim", "60u"),
+   why="long, 0.35 uA with en at 1.2 V")
+pm("MENH", "en_y", "e", "en_x", "0.45u", S("len_hys", "6u"),
+   why="stronger load while off, sets the rising threshold")
+nm("MENI", "en_x", "en", "gnd", S("w_eni", "2u"), "1u", why="input, threshold near 0.75 V")
+inv("IE1", "en_x", "e", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long to cut crowbar")
+cap("CENX", "en_x", "gnd", "8u", "8u", why="0.1 pF, sets the snap time of the loop")
+
+# ---------------------------------------------------------------- POR
+group("power-on reset")
+pm("MPOR", "vin", "gnd", "por_p", "0.45u", S("l_por", "60u"), why="weak charge, delay after vin is up")
+cap("CPOR", "por_p", "gnd", S("c_por", "20u"), S("c_por", "20u"), why="0.6 pF, holds reset to 2.5 V of a 10 us vin ramp")
+inv("IP1", "por_p", "por", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long to cut crowbar")
+inv("IP2", "por", "porb")
+
+# ---------------------------------------------------------------- logic
+group("enable and latch",
+      "en_x and both latch nodes carry a real capacitor. Without them each regenerative loop snaps in about\n"
+      "a nanosecond through gate charge alone, and ngspice stops there with a time step too small.")
+nand2("GEN", "e", "porb", "en_ib")
+inv("IEN", "en_ib", "en_i", wp="4u", wn="2u", why="drives a few hundred fF outside")
+nor2("GLA", "rel", "a_b", "a")
+nor2("GLB", "en_ib", "a", "a_b")
+cap("CLA", "a", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
+cap("CLB", "a_b", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
+inv("ISS", "a_b", "ss", wp="2u", wn="1u", why="drives the buffer input")
+nand2("GRUN", "en_i", "a", "run_b")
+inv("IRUN", "run_b", "run")
+pm("MHOLD", "vin", "en_i", "vg", "40u", "0.45u", ng=4, why="3 mA at 2.8 V, pass off within 1 us")
+
+# ---------------------------------------------------------------- bias from vin
+group("start bias from vin")
+pm("MTD", "vin", "pt", "pt", "2u", "2u", why="diode of the start bias")
+res("RPT", "pt", "pt_r", "0.5u", S("l_rpt", "300u"), why="about 15 uA from vin")
+nm("MTSW", "pt_r", "run", "gnd", "1u", "0.45u", why="switch")
+pm("MTOFF", "vin", "run", "pt", "0.45u", "0.45u", why="switch")
+pm("MTR", "vin", "pt", "tr", "2u", "2u", why="reference amplifier tail, 15 uA")
+pm("MTA", "vin", "pt", "ta", "2u", "2u", why="tracking amplifier tail, 15 uA")
+pm("MTC", "vin", "pt", "tc", "2u", "2u", why="comparator tail, 15 uA")
+pm("MTL1", "vin", "pt", "y_fl", "0.5u", "20u", why="detector load, 0.4 uA")
+pm("MTL2", "vin", "pt", "y_mx", "0.5u", "20u", why="detector load, 0.4 uA")
+pm("MTL3", "vin", "pt", "y_ft", "0.5u", "20u", why="detector load, 0.4 uA")
+
+# ---------------------------------------------------------------- reference
+group("reference current from vref",
+      "Below 0.2 V of vout the models give the pass up to 20% more current per unit than isl,\n"
+      "so MLV1 and MLV2 lower the limit there.")
+pm("MR1", "tr", "vref", "ra", "4u", "2u", why="pair, 4 um x 2 um for offset")
+pm("MR2", "tr", "rb", "vr_g", "4u", "2u", why="pair, 4 um x 2 um for offset")
+nm("MR3", "ra", "ra", "gnd", "2u", "2u", why="mirror load")
+nm("MR4", "vr_g", "ra", "gnd", "2u", "2u", why="mirror load")
+cap("CRG", "vr_g", "gnd", "20u", "20u", why="0.6 pF, dominant pole of the reference loop")
+nm("MRGOFF", "vr_g", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+nm("MB1", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
+nm("MB2", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
+res("RB", "rb", "gnd", "0.5u", S("l_rb", "1150u"), why="2 uA timer bias")
+nm("MREF", "d", "vr_g", "r", S("w_mr", "4u"), "4u", why="1 uA target current")
+res("RREF", "r", "r_tap", "0.5u", S("l_rref", "2012u"), why="sets I_ss, 1 uA")
+res("RTAP", "r_tap", "gnd", "0.5u", S("l_rtap", "288u"), why="one twelfth, 0.1 V tap")
+pm("MBD", "vin", "pb", "pb", "4u", "4u", why="diode of the timer bias")
+pm("MBOFF", "vin", "run", "pb", "0.45u", "0.45u", why="switch")
+pm("MBFL", "vin", "pb", "t_fl", "0.5u", S("l_tfl", "40u"), why="25 nA floor timer")
+pm("MBMX", "vin", "pb", "t_mx", "0.5u", S("l_tmx", "40u"), why="25 nA limit timer")
+# below 0.2 V of vout the models give the 20 mm pass up to 20% more current per unit than isl
+pm("MLVT", "vin", "pb", "lv_t", S("w_lvt", "5.6u"), "4u", why="1.6 uA, lowers the limit below 0.2 V of vout")
+pm("MLV1", "lv_t", "fbh", "lv_n", "8u", "1u", why="pair, weak inversion for a sharp step")
+pm("MLV2", "lv_t", "r_tap", "gnd", "8u", "1u", why="pair, weak inversion for a sharp step")
+nm("MLVN1", "lv_n", "lv_n", "gnd", "2u", "2u", why="mirror")
+nm("MLVN2", "rp", "lv_n", "gnd", "2u", "2u", why="mirror")
+pm("MBFT", "vin", "pb", "t_ft", "0.5u", S("l_tft", "20u"), why="50 nA filter timer")
+
+# ---------------------------------------------------------------- isl tracking
+group("hold isl at vout and sense it",
+      "MA1 is wider than MA2 on purpose. The offset holds isl about 80 mV above vout at start,\n"
+      "so the sink never starves and the limit cannot hold the pass off.")
+res("RD1", "isl", "m", "0.5u", S("l_rd1", "1800u"), why="divider, 2 MOhm keeps its current near 1%")
+res("RD2", "m", "dv_s", "0.5u", S("l_rd2", "2040u"), why="divider")
+nm("MDVSW", "dv_s", "run", "gnd", "1u", "0.45u", why="switch")
+pm("MA1", "ta", "m", "aa", S("w_a1", "4u"), "1u", ng=P.get("ng_a1", 2), why="1.2 times MA2 for a 40 mV offset")
+pm("MA2", "ta", "fbh", "sg", "2u", "1u", why="pair")
+nm("MA3", "aa", "aa", "gnd", "2u", "2u", why="mirror load")
+nm("MA4", "sg", "aa", "gnd", "2u", "2u", why="mirror load")
+cap("CMIL", "isl", "sg", S("c_mil", "36u"), S("c_mil", "36u"), why="2 pF, Miller compensation")
+nm("MSGOFF", "sg", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+for i in range(12):
+    nm("MS%d" % (i + 1), "isl", "sg", "gnd", S("w_ms", "20u"), S("l_ms", "5u"), ng=2,
+       why="sink unit, 8 uA, 100 um2 for matching")
+nm("MSR", "rp", "sg", "gnd", S("w_ms", "20u"), S("l_ms", "5u"), ng=2, why="replica unit, I_isl / 12")
+for i in range(8):
+    pm("MPD%d" % (i + 1), "vin", "rp", "rp", S("w_pd", "4u"), S("l_pd", "20u"),
+       why="mirror unit, 1 uA, long for matching")
+pm("MPO", "vin", "rp", "d", S("w_pd", "4u"), S("l_pd", "20u"), why="mirror unit, I_isl / 96")
+pm("MRPOFF", "vin", "run", "rp", "0.45u", "0.45u", why="switch")
+
+# ---------------------------------------------------------------- limiter
+group("limiter",
+      "d starts at vin while en is low, so the limit approaches from the off side.\n"
+      "The buffer's capped pull-down must slew vg faster than this ramp, or vg lags and overshoots.")
+cap("CD", "d", "vin", S("c_d", "115u"), S("c_d", "115u"), why="22 pF, 45 mV/us ramp at 1 uA")
+pm("MDPRE", "vin", "en_i", "d", "4u", "0.45u", why="presets d within 0.5 us")
+nm("MDREL", "d", "a_b", "gnd", "0.45u", S("l_rel", "80u"), why="weak, d falls near 100 mV/us after release")
+nm("MF", "vin", "d", "vea", S("w_f", "2u"), "0.45u", why="follower, small to keep vea light")
+
+# ---------------------------------------------------------------- comparator
+group("fbh comparator")
+pm("MC1", "tc", "fbh", "ca", "4u", "2u", why="pair")
+pm("MC2", "tc", "vref", "oc", "4u", "2u", why="pair")
+nm("MC3", "ca", "ca", "gnd", "2u", "2u", why="mirror load")
+nm("MC4", "oc", "ca", "gnd", "2u", "2u", why="mirror load")
+nm("MCOFF", "oc", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+inv("IOC", "oc", "above_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+
+# ---------------------------------------------------------------- timers
+group("timers")
+cap("CFL", "t_fl", "gnd", S("c_fl", "38u"), S("c_fl", "38u"), why="2.5 pF, floor near 57 us")
+nm("MFLRST", "t_fl", "run_b", "gnd", "1u", "0.45u", why="reset")
+cap("CMX", "t_mx", "gnd", S("c_mx", "66u"), S("c_mx", "66u"), why="8.2 pF, limit near 185 us")
+nm("MMXRST", "t_mx", "run_b", "gnd", "1u", "0.45u", why="reset")
+cap("CFT", "t_ft", "gnd", S("c_ft", "23u"), S("c_ft", "23u"), why="0.8 pF, filter near 10 us")
+nm("MFTRST", "t_ft", "above_b", "gnd", "1u", "0.45u", why="reset")
+nm("MDFL", "y_fl", "t_fl", "gnd", "1u", "1u", why="detector")
+nm("MDMX", "y_mx", "t_mx", "gnd", "1u", "1u", why="detector")
+nm("MDFT", "y_ft", "t_ft", "gnd", "1u", "1u", why="detector")
+pm("MYFL", "vin", "run", "y_fl", "0.45u", "0.45u", why="switch")
+pm("MYMX", "vin", "run", "y_mx", "0.45u", "0.45u", why="switch")
+pm("MYFT", "vin", "run", "y_ft", "0.45u", "0.45u", why="switch")
+
+group("release")
+inv("IFL", "y_fl", "fl", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+inv("IFT", "y_ft", "ft", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+inv("IMX", "y_mx", "mx", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+inv("IMXB", "mx", "mx_b")
+nand2("GR1", "fl", "ft", "r1")
+nand2("GREL", "r1", "mx_b", "rel")
+
+# ---------------------------------------------------------------- write
+PORTS = [("vin", "iopin"), ("gnd", "iopin"), ("en", "ipin"), ("en_i", "opin"), ("ss", "opin"),
+         ("vg", "iopin"), ("vea", "iopin"), ("isl", "iopin"), ("fbh", "ipin"), ("vref", "ipin")]
+
+SYM = {"n": "sg13g2_pr/sg13_hv_nmos.sym", "p": "sg13g2_pr/sg13_hv_pmos.sym",
+       "r": "sg13g2_pr/rppd.sym", "c": "sg13g2_pr/cap_cmim.sym"}
+OFF = {"n": dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
+       "p": dict(S=(20, -30), D=(20, 30), G=(-20, 0), B=(20, 0)),
+       "r": dict(P=(0, -30), M=(0, 30)), "c": dict(c0=(0, -30), c1=(0, 30))}
+
+lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+pn = [0]
+
+
+def lab(x, y, net, left):
+    pn[0] += 1
+    lines.append("C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" % (x, y, 0 if left else 1, pn[0], net))
+
+
+lines.append("T {Enable path. Written by gen_vr_en.py; edit that script, not this file.} -200 -560 0 0 0.3 0.3 {}")
+for i, (n, kind) in enumerate(PORTS):
+    lines.append("C {%s.sym} -200 %d 0 0 {name=p%d lab=%s}" % (kind, -400 + 20 * i, i + 1, n))
+
+COLS = 8
+y0 = 0
+for title, devs, note in groups:
+    lines.append("T {%s} 0 %d 0 0 0.4 0.4 {}" % (title, y0 - 160))
+    if note:
+        lines.append("T {%s} 700 %d 0 0 0.25 0.25 {}" % (note, y0 - 160))
+    for k, (kind, name, par, pins, why) in enumerate(devs):
+        x = 200 * (k % COLS)
+        y = y0 + 200 * (k // COLS)
+        if kind == "n":
+            attr = "name=%s l=%s w=%s ng=%d m=1 model=sg13_hv_nmos spiceprefix=X" % (name, par["l"], par["w"], par["ng"])
+        elif kind == "p":
+            attr = "name=%s l=%s w=%s ng=%d m=1 model=sg13_hv_pmos spiceprefix=X" % (name, par["l"], par["w"], par["ng"])
+        elif kind == "r":
+            attr = "name=%s w=%s l=%s model=rppd body=gnd spiceprefix=X b=0 m=1" % (name, par["w"], par["l"])
+        else:
+            attr = "name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X" % (name, par["w"], par["l"])
+        lines.append("C {%s} %d %d 0 0 {%s}" % (SYM[kind], x, y, attr))
+        for pin, net in pins.items():
+            dx, dy = OFF[kind][pin]
+            lab(x + dx, y + dy, net, dx < 0)
+        if why:
+            lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (why, x + 30, y - 70))
+    y0 += 200 * ((len(devs) + COLS - 1) // COLS) + 300
+
+OUT.write_text("\n".join(lines) + "\n")
+print("wrote", OUT, sum(len(g[1]) for g in groups), "devices")

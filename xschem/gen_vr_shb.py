@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Write vr_shb.sch, the shaped-hybrid-bias circuit, from the device table below."""
+from pathlib import Path
+
+OUT = Path(__file__).with_name("vr_shb.sch")
+
+NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
+PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
+RPPD = "sg13g2_pr/rppd.sym"
+CMIM = "sg13g2_pr/cap_cmim.sym"
+
+# sizes
+PU = ("4u", "8u")        # core PMOS unit, 0.25 uA
+NU = ("20u", "4u")       # core NMOS unit, 0.5 uA
+MU = ("4u", "10u")       # clamp NMOS unit, I_max/8
+DU = ("8u", "2u")        # sum PMOS unit, I_hyb/4
+OU = ("4u", "1u")       # clamp diode unit
+AU = ("8u", "4u")        # adaptive mirror
+RU = ("0.5e-6", "263.5e-6")  # rppd unit, 137 kOhm
+RC_UNITS = 16
+CDYN = ("48e-6", "48e-6")
+
+items = []   # (kind, symbol, x, y, props, pins, comment)
+texts = []   # (text, x, y, size)
+
+
+def mos(kind, name, x, y, d, g, s, size, comment):
+    bulk = "vin" if kind == "p" else "gnd"
+    sym = PMOS if kind == "p" else NMOS
+    model = "sg13_hv_pmos" if kind == "p" else "sg13_hv_nmos"
+    props = f"name={name} l={size[1]} w={size[0]} ng=1 m=1 model={model} spiceprefix=X"
+    if kind == "n":
+        pins = [((20, -30), d), ((-20, 0), g), ((20, 30), s), ((20, 0), bulk)]
+    else:
+        pins = [((20, -30), s), ((-20, 0), g), ((20, 30), d), ((20, 0), bulk)]
+    items.append((sym, x, y, props, pins, comment))
+
+
+def res(name, x, y, p, m, comment):
+    props = (f"name={name} w={RU[0]} l={RU[1]} model=rppd body=gnd spiceprefix=X b=0 m=1")
+    items.append((RPPD, x, y, props, [((0, -30), p), ((0, 30), m)], comment))
+
+
+def cap(name, x, y, c0, c1, size, comment):
+    props = f"name={name} model=cap_cmim w={size[0]} l={size[1]} m=1 spiceprefix=X"
+    items.append((CMIM, x, y, props, [((0, -30), c0), ((0, 30), c1)], comment))
+
+
+def label(text, x, y, size=0.4):
+    texts.append((text, x, y, size))
+
+
+ROW = 200
+COL = 200
+
+# enable inverter and switches
+c = 0
+label("enable", c * COL - 40, -260)
+mos("p", "MENP", c * COL, 0, "en_b", "en_i", "vin", ("1u", "0.45u"), "inverter, minimum")
+mos("n", "MENN", c * COL, ROW, "en_b", "en_i", "gnd", ("1u", "0.45u"), "inverter, minimum")
+mos("p", "MOFFPB", c * COL, 2 * ROW, "pb", "en_i", "vin", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFNB", c * COL, 4 * ROW, "nb", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFX", c * COL, 5 * ROW, "start", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFMAX", c * COL, 6 * ROW, "nmax", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFZC", c * COL, 7 * ROW, "zc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+
+# start-up
+c = 1
+label("start-up", c * COL - 40, -260)
+mos("p", "MSTP", c * COL, 3 * ROW, "start", "en_b", "vin", ("0.5u", "400u"), "400 um long, about 0.1 uA")
+mos("n", "MSTD", c * COL, ROW, "start", "nb", "gnd", NU, "core unit, outpulls the pull-up")
+mos("n", "MSTK", c * COL, 2 * ROW, "pb", "start", "gnd", ("1u", "1u"), "kick, strong enough")
+cap("CKICK", c * COL + 100, 5 * ROW + 40, "en_i", "start", ("7e-6", "7e-6"), "75 fF, lifts start on the en_i edge")
+
+# PTAT core
+c = 2
+label("PTAT core", c * COL - 40, -260)
+for i in range(2):
+    mos("p", f"MPC{i+1}", c * COL, i * ROW, "nb", "pb", "vin", PU, "core unit, Vov 0.25 V for match")
+for i in range(2):
+    mos("p", f"MPC{i+3}", c * COL, (i + 2) * ROW, "pb", "pb", "vin", PU, "core unit, Vov 0.25 V for match")
+mos("n", "MNC0", c * COL, 4 * ROW, "nb", "nb", "gnd", NU, "20 um2 for PTAT offset")
+res("RCORE", c * COL, 5 * ROW + 40, "rs", "gnd", "137 kOhm sets 0.5 uA")
+c = 3
+for i in range(8):
+    mos("n", f"MNC{i+1}", c * COL, i * ROW, "pb", "nb", "rs", NU, "ratio 8 unit")
+
+# shaping: I_f into a diode shunted by R_c
+c = 4
+label("I_max shaping", c * COL - 40, -260)
+for i in range(4):
+    mos("p", f"MPF{i+1}", c * COL, i * ROW, "nmax", "pb", "vin", PU, "core unit, sets I_f")
+mos("n", "MX", c * COL, 4 * ROW, "nmax", "nmax", "gnd", ("4.9u", "10u"), "narrower than the unit, trims I_max")
+c = 5
+nodes = ["nmax"] + [f"rshape{i}" for i in range(1, RC_UNITS)] + ["gnd"]
+for i in range(RC_UNITS):
+    res(f"RSHAPE{i+1}", c * COL + (i // 6) * 100, (i % 6) * 140, nodes[i], nodes[i + 1],
+        "unit of R_c, count sets the TC")
+
+# fixed bias outputs
+c = 7
+label("I_min, I_buf, zc threshold", c * COL - 40, -260)
+mos("n", "MMIN1", c * COL, 0, "sum", "nb", "gnd", NU, "core unit, I_min")
+mos("n", "MMIN2", c * COL, ROW, "sum", "nb", "gnd", NU, "core unit, I_min")
+mos("n", "MBUF1", c * COL, 2 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
+mos("n", "MBUF2", c * COL, 3 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
+mos("n", "MZCREF", c * COL, 4 * ROW, "zc", "nb", "gnd", ("46u", "2u"), "1.6 uA threshold, midway from I_min to 3 uA")
+
+# adaptive and dynamic
+c = 8
+label("adaptive and dynamic", c * COL - 40, -260)
+mos("n", "MADA1", c * COL, 0, "isns", "isns", "gnd", AU, "10 uA in moderate inversion")
+mos("n", "MADA2", c * COL, ROW, "sum", "isns", "gnd", AU, "1:1 with the sense diode")
+cap("CDYN", c * COL, 2 * ROW + 40, "vg", "sum", CDYN, "3.5 pF, 3 uA at 1 V/us")
+
+# sum diode and copies
+c = 9
+label("sum", c * COL - 40, -260)
+for i in range(4):
+    mos("p", f"MSUM{i+1}", c * COL, i * ROW, "sum", "sum", "vin", DU, "sum unit, short for speed")
+c = 10
+mos("p", "MHYB1", c * COL, 0, "chain", "sum", "vin", DU, "sum unit, half of I_hyb")
+mos("p", "MHYB2", c * COL, ROW, "chain", "sum", "vin", DU, "sum unit, half of I_hyb")
+for i in range(4):
+    mos("p", f"MZC{i+1}", c * COL + 100 * (i % 2), (2 + i // 2) * ROW, "zc", "sum", "vin", DU, "sum unit, zc compares all of I_hyb")
+
+# clamp
+c = 11
+label("clamp", c * COL - 40, -260)
+mos("n", "MCH", c * COL, 0, "chain", "chain", "csrc", OU, "wide, low Vgs")
+mos("n", "MTAIL1", c * COL, ROW, "tail", "chain", "tsrc", OU, "twice the chain diode")
+mos("n", "MTAIL2", c * COL, 2 * ROW, "tail", "chain", "tsrc", OU, "twice the chain diode")
+c = 12
+for i in range(4):
+    mos("n", f"MCL{i+1}", c * COL, i * ROW, "csrc", "nmax", "gnd", MU, "clamp unit, chain at I_max/2")
+c = 13
+for i in range(8):
+    mos("n", f"MCLT{i+1}", c * COL, i * ROW, "tsrc", "nmax", "gnd", MU, "clamp unit, tail at I_max")
+
+label("Shaped-hybrid bias. Written by gen_vr_shb.py; edit that script, not this file.", -300, -340, 0.3)
+label("One 400 um device holds the pull-up near 0.1 uA, so it is only the DC backup. A stack of short devices left floating nodes while disabled.", 1 * COL - 40, 7 * ROW + 20, 0.2)
+label("CKICK starts the core on the en_i edge; the stack alone takes about 5 us.", 1 * COL - 40, 7 * ROW + 50, 0.2)
+label("R_c across MX subtracts a Vgs/R current from I_f, so I_max rises about as T^1.8.", 4 * COL - 40, 5 * ROW + 20, 0.2)
+label("CDYN counts against the 80 pF gate budget.", 8 * COL - 40, 3 * ROW + 20, 0.2)
+label("MCH sits on a half copy of the tail clamp, so csrc tracks tsrc in mirror mode.", 11 * COL - 40, 8 * ROW + 20, 0.2)
+label("In clamp mode chain rises to vin and MTAIL becomes a switch above MCLT.", 11 * COL - 40, 8 * ROW + 50, 0.2)
+label("Edges couple the clamp gates' channel charge into nmax; I_B overshoots I_max briefly.", 11 * COL - 40, 8 * ROW + 80, 0.2)
+
+PORTS = [("vin", "iopin.sym"), ("gnd", "iopin.sym"), ("en_i", "ipin.sym"), ("isns", "iopin.sym"),
+         ("vg", "ipin.sym"), ("tail", "iopin.sym"), ("zc", "opin.sym"), ("ibuf", "iopin.sym")]
+
+lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+n = 0
+body = []
+for i, (name, sym) in enumerate(PORTS):
+    n += 1
+    body.append(f"C {{{sym}}} -300 {-260 + 20 * i} 0 0 {{name=p{n} lab={name}}}")
+for sym, x, y, props, pins, comment in items:
+    body.append(f"C {{{sym}}} {x} {y} 0 0 {{{props}}}")
+    for (dx, dy), net in pins:
+        n += 1
+        flip = 0 if dx < 0 else 1
+        body.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=p{n} lab={net}}}")
+    lines.append(f"T {{{comment}}} {x - 80} {y + 50} 0 0 0.15 0.15 {{}}")
+for text, x, y, size in texts:
+    lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
+with open(OUT, "w") as f:
+    f.write("\n".join(lines + body) + "\n")
