@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim check test pending clean
+.PHONY: netlist sim check test plots clean
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,11 @@ xschem/%.sch: xschem/gen_%.py
 sim: netlist
 	signoff sim signoff/vesper-rail.toml step --corner tt
 	signoff sim signoff/vesper-rail.toml dc --corner tt
+
+# doc/ib_vs_load.png from the shb bench at tt
+plots: netlist
+	signoff sim signoff/vesper-rail.toml shb --corner tt --samples 0
+	python3 doc/plot_ib.py
 
 test:
 	python3 -m pytest -q tests

@@ -18,9 +18,12 @@ istep 0 xdut.vg pwl(0 0 10u 0 10.1u 2u)
 
 * start the operating point in regulation, released and with the bias core on
 .nodeset v(vout)=2.5 v(fb)=1.2 v(xdut.ss)=0 v(xdut.en_i)={vdd}
-+ v(xdut.xcore.xshb.nb)=0.6 v(xdut.xcore.xshb.pb)={vdd - 0.9}
++ v(xdut.xcore.xshb.nb)=0.6 v(xdut.xcore.xshb.pb)={vdd - 0.9} v(xdut.xen.a)=0 v(xdut.xen.a_b)={vdd}
 
 .control
+* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
+* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
+optran 1 1 1 100n 400u 0
 save v(xdut.vg) v(vout)
 
 * operating point, checked by measure.py

@@ -9,10 +9,10 @@
 .include ../build/netlist/vr_pass.spice
 .include ../build/netlist/vr_fb.spice
 .include ../build/netlist/vr_en.spice
-* Give every node 1 TOhm to ground and start the operating point from gmin stepping. Without both,
+* Give every node 1 TOhm to ground. Without it,
 * the operating point of the enable latch and its timers often fails or lands in a state far from
 * regulation. The shunts leak about 3 pA a node.
-.options method=gear reltol=1e-4 noopiter rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supply resistance and reference through 10 kOhm (each deck sets vsupply)
 rsupply vsup vin 50m

@@ -8,6 +8,9 @@ xdut vin vout vref en 0 vr_ldo
 rload vout 0 2.5k
 
 .control
+* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
+* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
+optran 1 1 1 100n 400u 0
 save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
 set wr_singlescale
 set wr_vecnames

@@ -10,8 +10,12 @@ rload vout 0 50
 * start the operating point in regulation, released and with the bias core on
 .nodeset v(vout)=2.5 v(xdut.fb)=1.2 v(xdut.xopen.ss)=0 v(xdut.xopen.en_i)={vdd}
 + v(xdut.xopen.xcore.xshb.nb)=0.6 v(xdut.xopen.xcore.xshb.pb)={vdd - 0.9}
++ v(xdut.xopen.xen.a)=0 v(xdut.xopen.xen.a_b)={vdd}
 
 .control
+* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
+* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
+optran 1 1 1 100n 400u 0
 save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
 set wr_singlescale
 set wr_vecnames

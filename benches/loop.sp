@@ -15,9 +15,12 @@ iprobe 0 fbo dc 0 ac 0
 
 * start the operating point in regulation, released and with the bias core on
 .nodeset v(vout)=2.5 v(fbo)=1.2 v(fbi)=1.2 v(xdut.ss)=0 v(xdut.en_i)={vdd}
-+ v(xdut.xcore.xshb.nb)=0.6 v(xdut.xcore.xshb.pb)={vdd - 0.9}
++ v(xdut.xcore.xshb.nb)=0.6 v(xdut.xcore.xshb.pb)={vdd - 0.9} v(xdut.xen.a)=0 v(xdut.xen.a_b)={vdd}
 
 .control
+* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
+* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
+optran 1 1 1 100n 400u 0
 save v(fbo) v(fbi) i(vprobe) v(vout)
 
 * operating point, checked by measure.py

@@ -105,6 +105,8 @@ signoff/pending with its reason.
      - The buffer bench in the closed loop has no final level: the main loop returns vg to its
        start, so overshoot against the final change is meaningless.
      - moderate
-     - The buffer bench runs on vr_ldo_open with fbi held at its settled level, and overshoot is
-       taken against vg's new level.
+     - The buffer bench holds the buffer's input (vea) at its operating point, so neither the main
+       loop nor the adaptive-bias loop acts, and overshoot is taken against vg's new level. Holding
+       fbi alone was tried first: the adaptive-bias loop (vg, isns, tail, vea) then stayed closed, and
+       vg wandered by tens of millivolts at 10 mA before the step.
      - row buffer_overshoot (bench buffer)

@@ -10,3 +10,79 @@ the adaptive bias raises the tail current as vg falls. With the 4 x 5 um mirror 
 local loop (vg, isns, tail, vea, vg) had a DC gain of about 2, so with the main loop opened for AC the
 forward path had a pole in the right half plane. The mirror was made 20 x 2 um, in weak inversion, which
 raises its gm about five times and brings the local gain under 0.6 below the clamp's onset.
+
+## Light-load and mid-load phase margin with one R_Z switch
+
+With R_Z at 5 MOhm and C_Z at 5 pF, the loop had 28 degrees at 3 mA and 35 at 5 mA, because zc turns
+M_Z fully on near 2 to 3 mA and the remaining 0.25 MOhm put the zero above the crossover. C_Z was raised
+to 20 pF, the heavy-load part of R_Z to 0.33 MOhm and the shunted part to 5.7 MOhm, which gives at least
+57 degrees from no load to 50 mA at tt with the ideal buffer.
+
+## Phase margin at no load
+
+At no load the pass carries only the divider's 5 uA, its gm is about 0.15 mS, and the zero sat above the
+1.6 kHz crossover (44 to 46 degrees). A 0.25 MOhm bleed resistor in vr_fb raises the no-load current to
+15 uA, and with the larger R_Z the margin is 66 degrees at tt.
+
+## Bias reference start-up
+
+The self-biased PTAT/R core first relied on a weak PMOS pull-up, which took 2.6 to 5.6 us to start it
+and was over 5 us at ss_hot. A 75 fF cmim from en_i kicks the start node on the enable edge, and the
+core now starts in 0.1 to 0.3 us. A single 0.5/100 um pull-up also drew enough to overpower the start
+detector at 3.6 V, so it became a 400 um long device. It was first drawn as four 100 um devices in series,
+whose inner nodes floated while disabled, and is now one device.
+
+## Bias copies off by DIBL and short channels
+
+Core NMOS copies at L = 2 um ran 14% high (drain at 2.6 V against 0.57 V in the core), the adaptive
+mirror at 4/2 um ran 4% high at 10 uA, and L = 1 um comparator devices gave 0.66 uA for a 1.8 uA ratio.
+The copies went to L = 4 um, the mirror to 8/4 um and the comparator to L = 2 um.
+
+## zc too slow for a load step
+
+A quarter-size copy of I_hyb left zc at 0.9 V 200 ns after a gate edge. zc now compares the whole
+I_hyb against a 1.6 uA threshold, at 0.75 uA more quiescent current.
+
+## Bandwidth spread at 50 mA
+
+With the first I_max shaping (I_max about T^2, 2.4 to 6.0 uA) the 50 mA crossover ran from 200 kHz at
+ss_cold to 389 kHz at ff_hot, 1.95 at nominal corners before mismatch. The hot corners were higher than
+the cold ones, so the temperature shaping overcompensated the pass's gm. The shaping resistor went from 11
+to 16 units and MX from 3.7 to 4.9 um, which makes I_max 2.75, 4.0 and 5.5 uA at -40, 27 and 105 C, and
+the spread 216 to 370 kHz (1.71) with 8 mismatch samples at each of ss_cold and ff_hot.
+
+## Gate buffer
+
+- The paper's R2-C2 network in the super source follower made the output impedance inductive (200 Ohm
+  rising to 2.2 kOhm) and gave 80 to 500% step overshoot. The follower's load is now a plain resistor.
+- The first gate pole was 1.7 MHz, because the hv PMOS reaches only 11 to 14 /V of gm/Id. The follower
+  went to 16 um and the pull-down to 8 um.
+- A bias sink on the follower node mirrored from the pull-up's bias closed a positive loop with a gain
+  of about 1.8 and oscillated at 4 MHz. The sink was removed.
+
+## Enable path
+
+- With an equal isl tracking pair, isl sat at 0 V, the sink went into triode and the limiter held the
+  pass off until the 200 us timeout, then let 600 mA through. The pair is now 1.2:1, which holds isl
+  about 80 mV above vout.
+- The limit ramp matched the buffer's capped slew at ff_hot, so vg lagged and the start peaked at 104 mA.
+  The ramp capacitor went to 22 pF and the limit is lowered below 0.2 V of vout.
+- Pulling the limit node hard to ground at release dropped vea and gave a 135 mA spike. The release
+  pull-down is now weak (0.45/80 um).
+- The EN stage drew 0.69 uA with en at 1.2 V. Longer loads brought it to 0.35 uA.
+- The release floor was 36 us at ff_hot, under 40 us. The floor capacitor was enlarged (42 us there).
+- The EN hysteresis node and the release latch had only gate capacitance, so they switched in about a
+  nanosecond and ngspice stopped on a re-enable ("timestep too small", reported at node vin). 0.1 pF on
+  the EN node and 50 fF on each latch node fixed tt.
+- A node between two series release devices floated while disabled and reached 30 V in simulation on
+  enable. The two devices became one.
+
+## Operating points that were not operating points
+
+The AC and DC benches first failed to find an operating point at some corners and loads, and in other
+runs they found one with vout at -9 to 0 V. With an ideal current sink as the load, vout has a solution
+far below ground once the pass is off, so the loads became resistors. With the soft start armed and vout
+at 0, ngspice's Newton, gmin and source stepping all failed and its 10 us transient fallback ended before
+the release timers, so it returned a start-up snapshot as the operating point. The benches now give
+1 TOhm shunts, set the regulation state as a nodeset, and run that fallback for 400 us, past the
+timeout. measure.py refuses an AC bench whose operating point is out of regulation.
