@@ -9,8 +9,8 @@ rload vout 0 50
 
 .control
 * Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
-optran 1 1 1 100n 400u 0
+* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
+optran 1 1 1 100n 400u 20u
 save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
 set wr_singlescale
 set wr_vecnames

@@ -19,8 +19,8 @@ iprobe 0 fbo dc 0 ac 0
 
 .control
 * Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
-optran 1 1 1 100n 400u 0
+* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
+optran 1 1 1 100n 400u 20u
 save v(fbo) v(fbi) i(vprobe) v(vout)
 
 * operating point, checked by measure.py

@@ -16,8 +16,8 @@ rload vout 0 {2.5 / max(iload, 1n)}
 
 .control
 * Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
-optran 1 1 1 100n 400u 0
+* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
+optran 1 1 1 100n 400u 20u
 save v(vout) v(vin)
 
 * operating point, checked by measure.py

@@ -14,8 +14,8 @@ iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
 
 .control
 * Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback past the soft start's 200 us timeout, so it ends released and in regulation.
-optran 1 1 1 100n 400u 0
+* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
+optran 1 1 1 100n 400u 20u
 save v(vout) v(xdut.xopen.vea)
 set wr_singlescale
 set wr_vecnames

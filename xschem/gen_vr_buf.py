@@ -9,7 +9,10 @@ P = dict(
   w2='8u', l2='0.45u',          # pull-down NMOS
   wn='0.5u', ln='2u',             # NMOS bias unit
   ngc=24,                 # armed cap units
-  wsw='4u',                     # series switches
+  wsw='4u',                     # pull-down switch
+  wl='0.75u', crw='26u',        # release ramp
+  wq='2u',                    # push bias diode
+  lu='4u',                      # off-state pull keeper
   r2l='385u',        # follower load RX
   rql='480u', ccw='36.5u',       # QFG resistor, coupling cap
 )
@@ -36,15 +39,18 @@ mos(PM,'MPD', 600,   0, '0.5u', '0.45u', 1, 'ib','en_i','vin','vin', 'off switch
 mos(PM,'MPP', 800,   0, '0.5u', '0.45u', 1, 'push','en_i','vin','vin', 'off switch, minimum')
 mos(PM,'M1',    0, 300, P['w1'], P['l1'], 1, 'x','in','out','out', 'input follower, 16 um for gm at 3 uA')
 mos(NM,'M2',  200, 300, P['w2'], P['l2'], 1, 'out','x','pull','gnd', 'pull-down, 8 um for gm, mA peak')
+mos(PM,'MPQ',1400,   0, P['wq'], P['lb'], 1, 'pb','pb','vin','vin', '2 um, pb near the ib level')
+mos(NM,'MNQ',1400, 600, P['wn'], P['ln'], 1, 'pb','nb','gnd','gnd', 'NMOS bias unit, 0.5 uA')
 mos(NM,'MNB',   0, 600, P['wn'], P['ln'], 1, 'nb','nb','gnd','gnd', 'NMOS bias unit, 0.5 uA, long')
 mos(NM,'MNC', 400, 600, f"{P['ngc']*float(P['wn'][:-1]):g}u", P['ln'], P['ngc'], 'pull','nb','gnd','gnd', '24 units, 12 uA, 4 uA over the pull-up')
-mos(NM,'MNE', 600, 600, P['wsw'], '0.45u', 1, 'pull','en_i','mid','gnd', 'switch, 4 um for a small drop')
-mos(NM,'MNS', 800, 600, P['wsw'], '0.45u', 1, 'mid','run','gnd','gnd', 'switch, 4 um for a small drop')
-mos(PM,'MPI',1000,   0, '0.5u', '0.45u', 1, 'run','ss','vin','vin', 'inverter, minimum')
-mos(NM,'MNI',1000, 600, '0.5u', '0.45u', 1, 'run','ss','gnd','gnd', 'inverter, minimum')
+mos(NM,'MNS', 800, 600, P['wsw'], '0.45u', 1, 'pull','rel','gnd','gnd', 'switch, 4 um for a small drop')
+mos(PM,'MPL',1000,   0, P['wl'], P['lb'], 1, 'rel','ib','vin','vin', 'quarter unit, charges the release ramp')
+mos(NM,'MNI',1000, 600, '0.5u', '0.45u', 1, 'rel','ss','gnd','gnd', 'fast re-arm, minimum')
+mos(PM,'MPU',1200,   0, '0.5u', P['lu'], 1, 'pull','en_i','vin','vin', 'weak, holds pull at vin while off')
+cap('CR',  1200, 600, P['crw'], 'rel','gnd', 'release ramp, 1 pF, about 0.5 V/us')
 res('RX',   400, 300, P['r2l'], 'x','pull', 'follower load, 200 kOhm, 3 uA')
 cap('CC',   800, 300, P['ccw'], 'x','push', 'push coupling, 2 pF')
-res('RQ',  1000, 300, P['rql'], 'ib','push', 'push bias, 250 kOhm, 0.5 us hold')
+res('RQ',  1000, 300, P['rql'], 'pb','push', 'push bias, 250 kOhm, 0.5 us hold')
 
 NOTES = [
   ('Gate buffer. Written by gen_vr_buf.py; edit that script, not this file.', -300, -380),
@@ -53,6 +59,9 @@ NOTES = [
   ('pull-down limit and enable', 0, 520),
   ('RX returns to the pull node, not to gnd, so the armed cap limits the follower current as well', 400, 420),
   ('CC couples the follower error onto the pull-up gate, which RQ biases at the mirror level', 800, 420),
+  ('RQ returns to its own diode MPQ, not to ib, so push excursions above vin stay off the ib line', 800, 460),
+  ('MPL charges CR slowly so the cap lets go over a few us; an abrupt release dumps vg through the wound-up x', 800, 720),
+  ('MPU holds pull, and through RX also x, at vin while off; otherwise both float', 800, 760),
 ]
 ports = [('vin','iopin'),('gnd','iopin'),('in','ipin'),('out','opin'),('ib','iopin'),('en_i','ipin'),('ss','ipin')]
 L = ['v {xschem version=3.4.7 file_version=1.2}','G {}','K {}','V {}','S {}','E {}']

@@ -90,7 +90,9 @@ inv("IP2", "por", "porb")
 # ---------------------------------------------------------------- logic
 group("enable and latch",
       "en_x and both latch nodes carry a real capacitor. Without them each regenerative loop snaps in about\n"
-      "a nanosecond through gate charge alone, and ngspice stops there with a time step too small.")
+      "a nanosecond through gate charge alone, and ngspice stops there with a time step too small.\n"
+      "run follows ss, not a, so the timer resets act only once a_b has flipped. Taken from a, they\n"
+      "cut the release pulse before the latch had turned, and the two raced at ff_cold.")
 nand2("GEN", "e", "porb", "en_ib")
 inv("IEN", "en_ib", "en_i", wp="4u", wn="2u", why="drives a few hundred fF outside")
 nor2("GLA", "rel", "a_b", "a")
@@ -98,7 +100,7 @@ nor2("GLB", "en_ib", "a", "a_b")
 cap("CLA", "a", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
 cap("CLB", "a_b", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
 inv("ISS", "a_b", "ss", wp="2u", wn="1u", why="drives the buffer input")
-nand2("GRUN", "en_i", "a", "run_b")
+nand2("GRUN", "en_i", "ss", "run_b")
 inv("IRUN", "run_b", "run")
 pm("MHOLD", "vin", "en_i", "vg", "40u", "0.45u", ng=4, why="3 mA at 2.8 V, pass off within 1 us")
 
@@ -150,6 +152,7 @@ group("hold isl at vout and sense it",
 res("RD1", "isl", "m", "0.5u", S("l_rd1", "1800u"), why="divider, 2 MOhm keeps its current near 1%")
 res("RD2", "m", "dv_s", "0.5u", S("l_rd2", "2040u"), why="divider")
 nm("MDVSW", "dv_s", "run", "gnd", "1u", "0.45u", why="switch")
+pm("MDVOFF", "vin", "run", "dv_s", "0.45u", "20u", why="weak switch, holds the divider at vin while off")
 pm("MA1", "ta", "m", "aa", S("w_a1", "4u"), "1u", ng=P.get("ng_a1", 2), why="1.2 times MA2 for a 40 mV offset")
 pm("MA2", "ta", "fbh", "sg", "2u", "1u", why="pair")
 nm("MA3", "aa", "aa", "gnd", "2u", "2u", why="mirror load")
@@ -161,15 +164,16 @@ for i in range(12):
        why="sink unit, 8 uA, 100 um2 for matching")
 nm("MSR", "rp", "sg", "gnd", S("w_ms", "20u"), S("l_ms", "5u"), ng=2, why="replica unit, I_isl / 12")
 for i in range(8):
-    pm("MPD%d" % (i + 1), "vin", "rp", "rp", S("w_pd", "4u"), S("l_pd", "20u"),
-       why="mirror unit, 1 uA, long for matching")
-pm("MPO", "vin", "rp", "d", S("w_pd", "4u"), S("l_pd", "20u"), why="mirror unit, I_isl / 96")
+    pm("MPD%d" % (i + 1), "vin", "rp", "rp", S("w_pd", "20u"), S("l_pd", "5u"),
+       why="mirror unit, 1 uA, wide for a 0.2 V saturation")
+pm("MPO", "vin", "rp", "d", S("w_pd", "20u"), S("l_pd", "5u"), why="mirror unit, I_isl / 96")
 pm("MRPOFF", "vin", "run", "rp", "0.45u", "0.45u", why="switch")
 
 # ---------------------------------------------------------------- limiter
 group("limiter",
       "d starts at vin while en is low, so the limit approaches from the off side.\n"
-      "The buffer's capped pull-down must slew vg faster than this ramp, or vg lags and overshoots.")
+      "The buffer's capped pull-down must slew vg faster than this ramp, or vg lags and overshoots.\n"
+      "At ff_hot d sits only 0.3 V below vin, so MPO and its diodes run near weak inversion to stay saturated.")
 cap("CD", "d", "vin", S("c_d", "115u"), S("c_d", "115u"), why="22 pF, 45 mV/us ramp at 1 uA")
 pm("MDPRE", "vin", "en_i", "d", "4u", "0.45u", why="presets d within 0.5 us")
 nm("MDREL", "d", "a_b", "gnd", "0.45u", S("l_rel", "80u"), why="weak, d falls near 100 mV/us after release")
