@@ -45,7 +45,7 @@ def row_table(values, label):
                 worst = pick(found, key=lambda item: item[1])
             worst_text, where = f"{worst[1]:.4g}", worst[0]
         else:
-            worst_text, where = "not measured", ""
+            worst_text, where = "no judged value", "signoff/pending"
         tt_text = ", ".join(f"{value:.4g}" for value in typical) or "-"
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append(f"| {row['about']} | {bound(row)} | {row['unit']} | {tt_text} | {worst_text} | {where} | {kind} |")

@@ -32,61 +32,83 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 
 | Row | Limit | Unit | At tt | Worst | Where | Kind |
 |---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | - | not measured |  | binding |
-| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | not measured |  | stretch |
-| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | not measured |  | stretch |
-| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 48.18 | 61.04 | ss_hot | binding |
-| Output at 2.8 V input and 50 mA | at least 2.45 | V | 2.49 | 2.49 | ss_cold iload=0.05 vdd=2.8 | binding |
-| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 6.054 | 6.054 | tt | binding |
-| Enable to output within 2% of final, 1 mA load | at most 100 | us | 0 | 0 | tt | binding |
-| Peak input current after enable, 1 mA load | at most 80 | mA | - | not measured |  | binding |
-| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | not measured |  | binding |
-| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 33 | 29.91 | ss_hot iload=0.05 | stretch |
-| Input current with enable low, 105 C | at most 1 | uA | 1006 | 1007 | ff_cold temp=105 | stretch |
-| Output voltage at 10 mA, typical corner | at least 2.475, at most 2.525 | V | 2.493 | 2.493 | tt iload=0.01 | binding |
-| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | - | not measured |  | binding |
-| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 4.101, 3546, 0.01315 | 7172 | ff_cold iload=0.01 | binding |
-| Model's undershoot against the transistors', 1 to 50 mA step | at most 15 | % | - | not measured |  | binding |
-| Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.492 | 2.49 | ss_cold | binding |
-| En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.492 | 2.49 | ss_cold | binding |
-| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | - | not measured |  | binding |
-| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | - | not measured |  | binding |
-| Loop phase margin between 0.3 and 5 mA, where M_Z takes over from R_Z | at least 45 | deg | - | not measured |  | binding |
-| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 46.28, 50.57, 55.94 | 41.44 | ff_hot iload=0 | binding |
-| Bias reference and I_B up after en_i rises | at most 5 | us | - | not measured |  | binding |
+| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | - | no judged value | signoff/pending | binding |
+| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | no judged value | signoff/pending | stretch |
+| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | no judged value | signoff/pending | stretch |
+| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 43.23 | 56.41 | ss_cold | binding |
+| Output at 2.8 V input and 50 mA | at least 2.45 | V | - | no judged value | signoff/pending | binding |
+| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 31.55 | 31.55 | tt | binding |
+| Enable to output within 2% of final, 1 mA load | at most 100 | us | 57.93 | 75.12 | ss_cold | binding |
+| Peak input current after enable, 1 mA load | at most 80 | mA | 59.65 | 67.06 | ff_cold | binding |
+| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | no judged value | signoff/pending | binding |
+| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 22.1 | 18.75 | ss_cold iload=0.05 | stretch |
+| Input current with enable low, 105 C | at most 1 | uA | 0.2888 | 1.049 | ff_cold temp=105 | stretch |
+| Output voltage at 10 mA, typical corner | at least 2.475, at most 2.525 | V | 2.495 | 2.495 | tt iload=0.01 | binding |
+| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | - | no judged value | signoff/pending | binding |
+| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | - | no judged value | signoff/pending | binding |
+| Model's undershoot against the transistors', 1 to 50 mA step | at most 15 | % | - | no judged value | signoff/pending | binding |
+| Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.494 | 2.492 | ss_cold | binding |
+| En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
+| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 59.1 | 79.9 | ff_hot | binding |
+| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 32.51 | 34.33 | ff_cold | binding |
+| Loop phase margin between 0.3 and 5 mA, where M_Z takes over from R_Z | at least 45 | deg | - | no judged value | signoff/pending | binding |
+| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | - | no judged value | signoff/pending | binding |
+| Bias reference and I_B up after en_i rises | at most 5 | us | 1.686 | 2.994 | ss_cold | binding |
 
-Source: schematic simulation, test. Worst is over every corner, load and mismatch sample that the row names.
+Source: schematic simulation, signoff run of 2026-12-24 on the commit before this table was written, every corner. Worst is over every corner, load and mismatch sample that the row names.
 
 | Bench | Condition | Figures at tt |
 |---|---|---|
-| buffer | iload=0.0001 | overshoot_pct 4.101 |
-| buffer | iload=0.01 | overshoot_pct 3546 |
-| buffer | iload=0.05 | overshoot_pct 0.01315 |
-| dc | iload=0.0001 | vout_v 2.495, vout_mv 2495 |
-| dc | iload=0.01 | vout_v 2.493, vout_mv 2493 |
-| dc | iload=0.05 | vout_v 2.492, vout_mv 2492 |
-| dc | iload=0.05 vdd 2.8 | vout_v 2.49, vout_mv 2490 |
-| enable | - | settle_us 0, inrush_ma 1.006, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_50ma | - | settle_us 0, inrush_ma 49.94, vout_end_v 2.492, vea_ring_mv 0 |
-| enable_glitch | - | settle_us 0, inrush_ma 49.94, vout_end_v 2.492, vea_ring_mv 0 |
-| enable_reen | - | settle_us 0, inrush_ma 1.006, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_vinramp | - | no figure (see its log) |
-| iq | - | iq_ua 6.054 |
-| loop | iload=0 | pm_deg 46.28, ugb_hz 1594 |
-| loop | iload=0.0001 | pm_deg 66.25, ugb_hz 1.166e+04 |
-| loop | iload=0.0003 | pm_deg 75.26, ugb_hz 3.055e+04 |
-| loop | iload=0.001 | pm_deg 73.94, ugb_hz 9.367e+04 |
-| loop | iload=0.003 | pm_deg 73.55, ugb_hz 2.636e+05 |
-| loop | iload=0.005 | pm_deg 81.11, ugb_hz 4.512e+05 |
-| loop | iload=0.01 | pm_deg 46.6, ugb_hz 1.053e+05 |
-| loop | iload=0.015 | pm_deg 50.57, ugb_hz 1.353e+05 |
-| loop | iload=0.025 | pm_deg 55.94, ugb_hz 1.703e+05 |
-| loop | iload=0.05 | pm_deg 62.48, ugb_hz 2.342e+05 |
-| psr | iload=0.05 | psr_10k_db 33 |
-| shutdown | temp 105 | ishdn_ua 1006 |
-| step | - | undershoot_mv 48.18, overshoot_mv 30.58, vea_ring_mv 0.1725 |
+| buffer | iload=0.0001 | overshoot_pct 0.007377 |
+| buffer | iload=0.01 | overshoot_pct 0.007722 |
+| buffer | iload=0.05 | overshoot_pct 0.008577 |
+| dc | iload=0.0001 | vout_v 2.497, vout_mv 2497 |
+| dc | iload=0.01 | vout_v 2.495, vout_mv 2495 |
+| dc | iload=0.05 | vout_v 2.494, vout_mv 2494 |
+| dc | iload=0.05 vdd 2.8 | vout_v 2.493, vout_mv 2493 |
+| enable | - | settle_us 57.93, inrush_ma 59.65, vout_end_v 2.497, vea_ring_mv 0.02746 |
+| enable_50ma | - | settle_us 109.2, inrush_ma 69.33, vout_end_v 2.494, vea_ring_mv 2e-07 |
+| enable_glitch | - | settle_us 51.65, inrush_ma 64.86, vout_end_v 2.494, vea_ring_mv 2e-07 |
+| enable_reen | - | settle_us 11.35, inrush_ma 32.51, vout_end_v 2.497, vea_ring_mv 0.005537 |
+| enable_vinramp | - | settle_us 65.22, inrush_ma 59.1, vout_end_v 2.497, vea_ring_mv 0.02801 |
+| iq | - | iq_ua 31.55 |
+| loop | iload=0 | no figure (see its log) |
+| loop | iload=0.0001 | pm_deg 81.51, ugb_hz 1.373e+04 |
+| loop | iload=0.0003 | pm_deg 77.78, ugb_hz 3.647e+04 |
+| loop | iload=0.001 | pm_deg 67.97, ugb_hz 1.047e+05 |
+| loop | iload=0.003 | pm_deg 71.09, ugb_hz 4.095e+04 |
+| loop | iload=0.005 | pm_deg 72.87, ugb_hz 5.602e+04 |
+| loop | iload=0.01 | pm_deg 80.82, ugb_hz 1.062e+05 |
+| loop | iload=0.015 | pm_deg 79.65, ugb_hz 1.471e+05 |
+| loop | iload=0.025 | pm_deg 80.47, ugb_hz 1.95e+05 |
+| loop | iload=0.05 | pm_deg 80.63, ugb_hz 2.824e+05 |
+| psr | iload=0.05 | psr_10k_db 22.1 |
+| shb | - | imin_ua 1.01, imax_ua 3.992, knee_ma 13.5, start_us 1.686 |
+| shutdown | temp 105 | ishdn_ua 0.2888 |
+| step | - | undershoot_mv 43.23, overshoot_mv 37.19, vea_ring_mv 0.0793 |
 
 <!-- end of results -->
+
+Every figure above comes from schematic simulation of the xschem leaf cells with the kit's device
+models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the kit's device
+subcircuits. Nothing is extracted yet, and the Python model is not built yet. Rows that are not met, and
+parts of the specification that are not built, are listed with their reasons in signoff/pending.
+
+## Design
+
+| Block | What it does |
+|---|---|
+| vr_ea | NMOS pair (fb on the diode side) with a PMOS mirror in weak inversion |
+| vr_shb | self-biased PTAT/R reference with start-up, I_min 1 uA, I_ada = I_load/5000 from one pass unit, I_dyn from 3.5 pF on vg, clamp at I_max 4 uA (2.75 uA at -40 C, 5.5 uA at 105 C), zc for M_Z, 1 uA for the buffer |
+| vr_comp | R_Z of 0.33 MOhm rppd plus 5.7 MOhm rhigh shunted by M_Z, C_Z 20 pF |
+| vr_buf | super source follower with a coupled class-AB push, pull-down capped while ss is high and released over a few microseconds |
+| vr_pass | 5000 units of 4/0.45 um, one unit for isns, eight for isl |
+| vr_fb | 100 rppd units of 5 kOhm (52 above fb, fbh two units above fb), Cff 0.1 pF, 0.25 MOhm bleed |
+| vr_en | EN input with hysteresis, power-on reset, armed-at-wake latch, 60 mA limit from vref over rppd, release after 40 us and 10 us of fbh above vref, or at 200 us |
+
+The bleed in vr_fb keeps 15 uA in the pass at no load, which holds the no-load phase margin above 60
+degrees at tt. vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py scripts beside them, so edit
+the script rather than the schematic.
 
 ## Pins
 

@@ -86,3 +86,55 @@ at 0, ngspice's Newton, gmin and source stepping all failed and its 10 us transi
 the release timers, so it returned a start-up snapshot as the operating point. The benches now give
 1 TOhm shunts, set the regulation state as a nodeset, and run that fallback for 400 us, past the
 timeout. measure.py refuses an AC bench whose operating point is out of regulation.
+
+## Buffer hand-over at the end of soft start
+
+When ss fell, the pull-down switch grounded the buffer's pull node in nanoseconds while the follower node
+had wound up about 0.8 V during the capped phase, so the pull-down dumped vg by 0.44 V and the input
+current spiked to 85 mA (limit 80 mA) on a re-enable at tt. The switch gate now rises through a 1 pF ramp
+(about 0.5 V/us), and the re-enable peak is 32.5 mA at tt. The two series switches that did this before
+also left their middle node floating while disabled; a single switch and a keeper to vin replaced them.
+
+## Buffer push bias pulled up the bias line
+
+After a large pull-down the push coupling capacitor lifted the pull-up gate above vin, and its bias
+resistor drove current back into ibuf, which lowered the buffer's own NMOS bias and the soft-start cap
+(ibuf reached 3.46 V). The bias resistor now returns to a diode of its own. That diode at 1.5 or 3 um
+sat 20 mV off the ibuf level, raised the pull-up's idle current and made the loop oscillate at 2.2 MHz
+at 1 mA, so it is 2 um, which matches ibuf within 1 mV at tt.
+
+## Inrush at ff_hot
+
+The start-up peaked at 84 to 87 mA at ff_hot. The limit sense mirror's output device sits only 0.3 V
+below vin there, and at 4/20 um it was in triode and 23% short, so the limiter settled high. The mirror
+went to 20/5 um, and the peak is 65 mA at ff_hot.
+
+## Limit divider left on leakage
+
+While disabled or released, the isl sense divider hung on an open switch and junction leakage only, and
+the re-enable bench at ff_hot started from a wrong operating point. A long PMOS now holds that divider at
+vin whenever the limiter is off.
+
+## Release race
+
+The limiter's run signal was taken from one latch node, so the timers were reset before the other latch
+node had flipped, and ngspice stopped at release at ff_cold. run now follows ss.
+
+## Open: operating points
+
+The benches that start in regulation (loop, dc, psr, buffer, step, iq and two start-up cases) need ngspice
+to find the operating point of the whole regulator with its latch, timers and self-biased reference. In a
+survey of the loop bench at 10 loads and 5 corners, Newton with gmin and source stepping failed in 7 to 11
+of the 50 runs, with NaN in every node, and the transient fallback failed in some of those. Which device
+model returns the NaN has not been found. 1 TOhm shunts on every node, node sets for the regulating state,
+and a 400 us transient fallback with a 20 us supply ramp brought it to 4 of 50, and the runs that still
+fail are listed in signoff/pending. A dc bench that starts from the en edge converged everywhere it was
+tried but took minutes a run, too long for 150 mismatch samples.
+
+## Open: limit cycle while the soft start is armed
+
+On a re-enable at tt the loop limit-cycles while ss is high (vg 2.70 to 2.80 V, about 0.45 us period),
+with zc swinging 0 to 1.2 V so that M_Z switches every cycle, and tail and the limiter's isl tracking node
+moving with it. Removing the buffer's cap made it larger, so the buffer is not its cause. The loop through
+C_dyn, zc and M_Z, or the isl tracking amplifier, is suspected and has not been confirmed. The start-up rows
+are met with it present.
