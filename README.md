@@ -99,15 +99,16 @@ parts of the specification that are not built, are listed with their reasons in 
 | Block | What it does |
 |---|---|
 | vr_ea | NMOS pair (fb on the diode side) with a PMOS mirror in weak inversion |
-| vr_shb | self-biased PTAT/R reference with start-up, I_min 1 uA, I_ada = I_load/5000 from one pass unit, I_dyn from 3.5 pF on vg, clamp at I_max 4 uA (2.75 uA at -40 C, 5.5 uA at 105 C), zc for M_Z, 1 uA for the buffer |
+| vr_shb | self-biased PTAT/R reference with start-up, I_min 1 uA, I_ada = I_load/5000 from one pass unit, I_dyn from 3.5 pF on vg, clamp at I_max 4 uA (2.75 uA at -40 C, 5.5 uA at 105 C, `signoff sim` of bench shb at tt, schematic), zc for M_Z, 1 uA for the buffer |
 | vr_comp | R_Z of 0.33 MOhm rppd plus 5.7 MOhm rhigh shunted by M_Z, C_Z 20 pF |
 | vr_buf | super source follower with a coupled class-AB push, pull-down capped while ss is high and released over a few microseconds |
 | vr_pass | 5000 units of 4/0.45 um, one unit for isns, eight for isl |
 | vr_fb | 100 rppd units of 5 kOhm (52 above fb, fbh two units above fb), Cff 0.1 pF, 0.25 MOhm bleed |
 | vr_en | EN input with hysteresis, power-on reset, armed-at-wake latch, 60 mA limit from vref over rppd, release after 40 us and 10 us of fbh above vref, or at 200 us |
 
-The bleed in vr_fb keeps 15 uA in the pass at no load, which holds the no-load phase margin above 60
-degrees at tt. vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py scripts beside them, so edit
+The bleed in vr_fb keeps 15 uA in the pass at no load. With it the loop bench gave 65.6 degrees at no
+load and tt (`signoff sim` of bench loop, schematic), where the whole signoff run found no operating point
+(signoff/pending). vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py scripts beside them, so edit
 the script rather than the schematic.
 
 ## Pins

@@ -126,7 +126,8 @@ The benches that start in regulation (loop, dc, psr, buffer, step, iq and two st
 to find the operating point of the whole regulator with its latch, timers and self-biased reference. In a
 survey of the loop bench at 10 loads and 5 corners, Newton with gmin and source stepping failed in 7 to 11
 of the 50 runs, with NaN in every node, and the transient fallback failed in some of those. Which device
-model returns the NaN has not been found. 1 TOhm shunts on every node, node sets for the regulating state,
+model returns the NaN has not been found. Replacing every kit resistor by an ideal one of the same value
+did not let Newton converge in a failing run (ff_cold, no load), so the resistor model is not the cause. 1 TOhm shunts on every node, node sets for the regulating state,
 and a 400 us transient fallback with a 20 us supply ramp brought it to 4 of 50, and the runs that still
 fail are listed in signoff/pending. A dc bench that starts from the en edge converged everywhere it was
 tried but took minutes a run, too long for 150 mismatch samples.
