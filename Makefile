@@ -21,8 +21,8 @@ xschem/%.sch: xschem/gen_%.py
 	python3 $<
 
 sim: netlist
-	signoff sim signoff/vesper-rail.toml step --corner tt
-	signoff sim signoff/vesper-rail.toml dc --corner tt
+	signoff sim signoff/vesper-rail.toml step --corner tt --samples 0
+	signoff sim signoff/vesper-rail.toml dc --corner tt --samples 0
 
 # doc/ib_vs_load.png from the shb bench at tt
 plots: netlist
