@@ -37,12 +37,13 @@ def row_table(values, label):
         found = values.get(row["name"], [])
         typical = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         if found:
-            pick = max if "max" in row and "min" not in row else min
             if "min" in row and "max" in row:
                 middle = (row["min"] + row["max"]) / 2
                 worst = max(found, key=lambda item: abs(item[1] - middle))
+            elif "max" in row:
+                worst = max(found, key=lambda item: item[1])
             else:
-                worst = pick(found, key=lambda item: item[1])
+                worst = min(found, key=lambda item: item[1])
             worst_text, where = f"{worst[1]:.4g}", worst[0]
         else:
             worst_text, where = "no judged value", "signoff/pending"
