@@ -62,9 +62,10 @@ def column(table, name):
 def tian_loop_gain(v_return, v_forward, i_probe):
     """Loop gain from the two injections of Tian's method.
 
-    v_return and v_forward are the voltages at fbo and fbi with the series source driven (run 1);
-    i_probe is the current through that source, from fbi to fbo, with the shunt source driving
-    fbo (run 2). The double-injection result is exact for a bilateral loop.
+    v_return and v_forward are the voltages on the return and forward sides of the opening with the
+    series source driven (run 1); i_probe is the current through that source, from the forward to the
+    return side, with the shunt source driving the return side (run 2). The double-injection result is
+    exact for a bilateral loop.
     """
     voltage_ratio = -v_return / v_forward
     forward_current = -i_probe
@@ -194,7 +195,7 @@ def bench_loop(folder):
     frequency = column(run1, "frequency")
     if not np.allclose(frequency, column(run2, "frequency")):
         raise MeasureError("the two injections were run at different frequencies")
-    gain = tian_loop_gain(column(run1, "v(fbo)"), column(run1, "v(fbi)"), column(run2, "i(vprobe)"))
+    gain = tian_loop_gain(column(run1, "v(vea)"), column(run1, "v(bufin)"), column(run2, "i(vprobe)"))
     margin, bandwidth = phase_margin(frequency, gain)
     return {"pm_deg": margin, "ugb_hz": bandwidth}
 

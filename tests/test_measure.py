@@ -29,10 +29,10 @@ def exact_margin(gain, first, second):
 
 def probe_runs(forward, output_impedance, input_impedance):
     """Node voltages and probe current of both injections for a loop of gain -forward."""
-    # series source of 1 V from fbo to fbi
+    # series source of 1 V from vea to bufin
     vb1 = 1 / (1 + forward + output_impedance / input_impedance)
     va1 = vb1 - 1
-    # 1 A into fbo
+    # 1 A into vea
     va2 = input_impedance * output_impedance / (output_impedance + (1 + forward) * input_impedance)
     return va1, vb1, -va2 / input_impedance
 

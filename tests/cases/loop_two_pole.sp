@@ -1,23 +1,23 @@
 * known loop for the loop measurement: gain 909, poles at 100 Hz and 100 kHz
 .options method=gear reltol=1e-6
-rin fbi 0 10k
-eamp a 0 fbi 0 -1000
+rin bufin 0 10k
+eamp a 0 bufin 0 -1000
 rp1 a p1 1k
 cp1 p1 0 1.5915494u
 ebuf b 0 p1 0 1
 rp2 b p2 1k
 cp2 p2 0 1.5915494n
 eout c 0 p2 0 1
-rout c fbo 1k
-vprobe fbi fbo dc 0 ac 0
-iprobe 0 fbo dc 0 ac 0
+rout c vea 1k
+vprobe bufin vea dc 0 ac 0
+iprobe 0 vea dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 1m 100meg
-wrdata loop_v.txt v(fbo) v(fbi)
+wrdata loop_v.txt v(vea) v(bufin)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1m 100meg
