@@ -7,17 +7,17 @@ ren ens en 1k
 xdut vin vout vref en 0 vr_ldo
 rload vout 0 2.5k
 
-.include released.inc
 
 .control
-* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
-optran 1 1 1 100n 400u 20u
-save v(vout) v(en) v(xdut.xopen.vea) i(vsupply)
+* A failed operating point falls back to a transient from zero, which measure.py refuses. Its stop
+* is an odd multiple of the ramp, because ngspice leaves every source scaled by the ramp's value at
+* the stop for each later solve.
+optran 1 1 1 100n 420u 20u
+save v(vout) v(en) v(xdut.vea) i(vsupply)
 set wr_singlescale
 set wr_vecnames
 tran 20n 350u
-let vea = v(xdut.xopen.vea)
-wrdata enable.txt v(vout) v(en) vea i(vsupply)
+let vea = v(xdut.vea)
+wrdata enable_released.txt v(vout) v(en) vea i(vsupply)
 .endc
 .end

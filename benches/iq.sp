@@ -6,16 +6,16 @@ ven ens 0 1.2
 ren ens en 1k
 xdut vin vout vref en 0 vr_ldo
 
-.include released.inc
 
 .control
-* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
-optran 1 1 1 100n 400u 20u
-save i(vsupply)
+* A failed operating point falls back to a transient from zero, which measure.py refuses. Its stop
+* is an odd multiple of the ramp, because ngspice leaves every source scaled by the ramp's value at
+* the stop for each later solve.
+optran 1 1 1 100n 420u 20u
+save i(vsupply) v(vout)
 set wr_singlescale
 set wr_vecnames
 tran 100n 200u
-wrdata iq.txt i(vsupply)
+wrdata iq.txt i(vsupply) v(vout)
 .endc
 .end

@@ -73,6 +73,22 @@ def tian_loop_gain(v_return, v_forward, i_probe):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def loop_phase(gain):
+    """Unwrapped phase of a loop gain in degrees, with the lowest frequency's phase near 0."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    if abs(phase[0]) > 60:
+        raise MeasureError(f"loop phase {phase[0]:.0f} deg at the lowest frequency: not negative feedback")
+    return phase
+
+
+def crossings(values, level):
+    """Indices i where values passes level between samples i and i + 1, with the share of the way."""
+    above = values - level
+    found = np.nonzero(np.sign(above[:-1]) != np.sign(above[1:]))[0]
+    return [(index, above[index] / (above[index] - above[index + 1])) for index in found]
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and unity-gain frequency of a loop gain with negative feedback at DC.
 
@@ -84,22 +100,54 @@ def phase_margin(frequency, gain):
         raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above 1")
     if magnitude[-1] >= 1:
         raise MeasureError(f"loop gain {magnitude[-1]:.3g} at the highest frequency is still above 1")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    turns = round(phase[0] / 360)
-    phase -= 360 * turns
-    if abs(phase[0]) > 60:
-        raise MeasureError(f"loop phase {phase[0]:.0f} deg at the lowest frequency: not negative feedback")
+    phase = loop_phase(gain)
     log_magnitude = np.log10(magnitude)
     log_frequency = np.log10(frequency)
     margins, downward = [], []
-    for index in np.nonzero(np.diff(np.sign(log_magnitude)) != 0)[0]:
-        share = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+    for index, share in crossings(log_magnitude, 0.0):
         crossing = 10 ** (log_frequency[index] + share * (log_frequency[index + 1] - log_frequency[index]))
         phase_there = phase[index] + share * (phase[index + 1] - phase[index])
         margins.append(180 + phase_there)
         if log_magnitude[index] > 0:
             downward.append(crossing)
     return min(margins), downward[-1]
+
+
+def gain_margin(frequency, gain, phase_step=10.0):
+    """Gain margin and the largest loop gain above the first unity-gain crossing, both in dB.
+
+    The margin is the least of -20 log10|T| wherever the phase is at or beyond -180 degrees above
+    that crossing. Where the phase never gets there, the margin is minus the peak.
+    """
+    magnitude = np.abs(gain)
+    phase = loop_phase(gain)
+    level_db = 20 * np.log10(magnitude)
+
+    # refuse a sweep that steps over a resonance
+    audible = np.maximum(magnitude[:-1], magnitude[1:]) > 0.1
+    jumps = np.abs(np.diff(phase)) > phase_step
+    coarse = np.nonzero(audible & jumps)[0]
+    if coarse.size:
+        index = coarse[0]
+        raise MeasureError(
+            f"the phase moves {phase[index + 1] - phase[index]:.1f} deg between {frequency[index]:.4g} and "
+            f"{frequency[index + 1]:.4g} Hz where |T| is above 0.1: the sweep is too coarse")
+
+    downward = [index for index, _ in crossings(level_db, 0.0) if level_db[index] > 0]
+    if not downward:
+        raise MeasureError("the loop gain never falls through 1")
+    first = downward[0] + 1
+    peak_db = level_db[first:].max()
+
+    # sampled points beyond -180 degrees, and the interpolated passes through it
+    beyond = -level_db[first:][phase[first:] <= -180]
+    margins = list(beyond)
+    for index, share in crossings(phase[first:], -180.0):
+        low, high = level_db[first + index], level_db[first + index + 1]
+        margins.append(-(low + share * (high - low)))
+    if not margins:
+        return -peak_db, peak_db
+    return min(margins), peak_db
 
 
 # transients
@@ -172,24 +220,61 @@ def last_rising_edge(time, value, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def ring_decay(time, value, start, stop):
+    """Peak-to-peak of value in the last third of start..stop over that in the first third."""
+    third = (stop - start) / 3
+    first = peak_to_peak(time, value, start, start + third)
+    last = peak_to_peak(time, value, stop - third, stop)
+    if first <= 0:
+        raise MeasureError("the signal does not move in the first third of the window")
+    return last / first
+
+
+def crossing_count(time, value, threshold, start):
+    """Times value passes threshold from start on."""
+    _, values = window(time, value, start, time[-1])
+    side = values >= threshold
+    return int(np.count_nonzero(side[1:] != side[:-1]))
+
+
 # benches
 
-def check_regulation(folder):
-    """An AC or small-signal bench means nothing unless its operating point regulates."""
+REGULATION = (2.4, 2.6)
+
+
+def check_vout(vout, where):
+    low, high = REGULATION
+    if not low <= vout <= high:
+        raise MeasureError(f"{where} has vout at {vout:.4g} V, out of regulation")
+
+
+def check_regulation(folder, analyses=1):
+    """An AC or small-signal bench means nothing unless every analysis starts from regulation."""
     path = folder / "op_vout.txt"
     if not path.is_file():
         raise MeasureError(f"{path}: no operating point was written")
     try:
-        vout = float(path.read_text().split()[0])
+        values = [float(line.split()[0]) for line in path.read_text().splitlines() if line.strip()]
     except (IndexError, ValueError):
         raise MeasureError(f"{path}: unreadable operating point") from None
-    if not 2.4 <= vout <= 2.6:
-        raise MeasureError(f"the operating point has vout at {vout:.4g} V, out of regulation")
+    if len(values) != analyses:
+        raise MeasureError(f"{path}: {len(values)} operating points for {analyses} analyses")
+    for number, vout in enumerate(values, 1):
+        check_vout(vout, f"operating point {number}")
 
+
+def check_operating_point(folder):
+    """Refuse a run whose operating point is the end of ngspice's transient fallback."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator log")
+    if "Transient op started" in path.read_text(errors="replace"):
+        raise MeasureError("the operating point came from the transient fallback, not from a DC solution")
 
 
 def bench_loop(folder):
-    check_regulation(folder)
+    check_operating_point(folder)
+    check_regulation(folder, analyses=2)
     run1 = read_table(folder / "loop_v.txt")
     run2 = read_table(folder / "loop_i.txt")
     frequency = column(run1, "frequency")
@@ -197,10 +282,12 @@ def bench_loop(folder):
         raise MeasureError("the two injections were run at different frequencies")
     gain = tian_loop_gain(column(run1, "v(vea)"), column(run1, "v(bufin)"), column(run2, "i(vprobe)"))
     margin, bandwidth = phase_margin(frequency, gain)
-    return {"pm_deg": margin, "ugb_hz": bandwidth}
+    gain_db, peak_db = gain_margin(frequency, gain)
+    return {"pm_deg": margin, "ugb_hz": bandwidth, "gm_db": gain_db, "peak_db": peak_db}
 
 
 def bench_psr(folder):
+    check_operating_point(folder)
     check_regulation(folder)
     table = read_table(folder / "psr.txt")
     frequency = column(table, "frequency")
@@ -212,20 +299,39 @@ def bench_psr(folder):
 
 
 def bench_step(folder):
+    check_operating_point(folder)
     table = read_table(folder / "step.txt")
     time, vout, vea = column(table, "time"), column(table, "v(vout)"), column(table, "vea")
+    tail = column(table, "tail1") + column(table, "tail2")
+    check_vout(vout[0], "the first sample")
     rise, fall, settle = 20e-6, 100e-6, 5e-6
     under, over = step_excursions(time, vout, rise, fall, settle)
+
+    # tail against its settled levels at 1 and 50 mA
+    light = level(time, tail, rise - settle, rise)
+    heavy = level(time, tail, fall - settle, fall)
+    if light <= 0 or heavy <= 0:
+        raise MeasureError(f"settled tail currents {light:.3g} and {heavy:.3g} A are not positive")
+    _, during = window(time, tail, rise, time[-1])
     return {
         "undershoot_mv": 1e3 * under,
         "overshoot_mv": 1e3 * over,
         "vea_ring_mv": 1e3 * max(peak_to_peak(time, vea, fall - 10e-6, fall), peak_to_peak(time, vea, time[-1] - 10e-6, time[-1])),
+        "tail_peak_pct": 100 * during.max() / heavy,
+        "tail_dip_pct": 100 * during.min() / light,
     }
 
 
 def bench_enable(folder):
-    table = read_table(folder / "enable.txt")
+    """Start-up figures. A deck that starts in regulation names its table enable_released.txt."""
+    check_operating_point(folder)
+    tables = [path for path in (folder / "enable.txt", folder / "enable_released.txt") if path.is_file()]
+    if len(tables) != 1:
+        raise MeasureError(f"{folder}: expected exactly one of enable.txt and enable_released.txt")
+    table = read_table(tables[0])
     time, vout, vea = column(table, "time"), column(table, "v(vout)"), column(table, "vea")
+    if tables[0].name == "enable_released.txt":
+        check_vout(vout[0], "the first sample")
     supply = column(table, "i(vsupply)")
     edge = last_rising_edge(time, column(table, "v(en)"), 0.6)
     return {
@@ -236,18 +342,176 @@ def bench_enable(folder):
     }
 
 
-def bench_supply_current(folder, name):
-    table = read_table(folder / f"{name}.txt")
+def supply_current(table):
+    """Mean input current over the last 50 us."""
     time = column(table, "time")
-    current = -column(table, "i(vsupply)")
-    return {f"{name}_ua": 1e6 * level(time, current, time[-1] - 50e-6, time[-1])}
+    return level(time, -column(table, "i(vsupply)"), time[-1] - 50e-6, time[-1])
 
 
-def bench_buffer(folder):
-    check_regulation(folder)
+def bench_iq(folder):
+    check_operating_point(folder)
+    table = read_table(folder / "iq.txt")
+    check_vout(column(table, "v(vout)")[0], "the first sample")
+    return {"iq_ua": 1e6 * supply_current(table)}
+
+
+def bench_ishdn(folder):
+    check_operating_point(folder)
+    return {"ishdn_ua": 1e6 * supply_current(read_table(folder / "ishdn.txt"))}
+
+
+def bench_dc(folder):
+    check_operating_point(folder)
+    path = folder / "dc_vout.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no output voltage was written")
+    try:
+        vout = float(path.read_text().split()[0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: unreadable output voltage") from None
+    return {"vout_v": vout, "vout_mv": 1e3 * vout}
+
+
+def read_kick(folder):
+    """Start, end and size of the hold bench's load pulse, and the supply, as the deck wrote them."""
+    path = folder / "hold_kick.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: the deck wrote no kick")
+    fields = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            fields[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+    missing = {"start", "end", "current", "vdd"} - set(fields)
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(sorted(missing))}")
+    return fields
+
+
+def bench_hold(folder, output_capacitance=1e-6, visible=0.2):
+    """Decay of the ring after the kick. The kick must move vout by at least a share visible of the
+    step that its charge alone would give on the output capacitor."""
+    check_operating_point(folder)
+    kick = read_kick(folder)
+    table = read_table(folder / "hold.txt")
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    check_vout(vout[0], "the first sample")
+    if time[-1] <= kick["end"]:
+        raise MeasureError("the run ends before the kick does")
+
+    # response in the first third against the kick's charge
+    third = (time[-1] - kick["end"]) / 3
+    moved = peak_to_peak(time, vout, kick["start"], kick["end"] + third)
+    expected = kick["current"] * (kick["end"] - kick["start"]) / output_capacitance
+    if moved < visible * expected:
+        raise MeasureError(f"the kick moved vout by {moved:.3g} V, under {visible:g} of its {expected:.3g} V")
+
+    decay = max(ring_decay(time, vout, kick["end"], time[-1]), ring_decay(time, column(table, "vg"), kick["end"], time[-1]))
+    zc = column(table, "zc")
+    return {
+        "ring_decay": decay,
+        "zc_edges": crossing_count(time, zc, kick["vdd"] / 2, kick["start"]),
+        "zc_pp_mv": 1e3 * peak_to_peak(time, zc, kick["start"], time[-1]),
+    }
+
+
+def read_values(path):
+    """Names and values, one pair a line, as a deck echoes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        if len(words) != 2 or not math.isfinite(value):
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        values[name] = value
+    return values
+
+
+def step_responses(time, drive, response, holdoff):
+    """Each edge of a drive that steps between flat levels, with its response's overshoot.
+
+    The levels are the means from holdoff after one edge to just before the next, and an edge's
+    overshoot is its response's farthest excursion past the new level, in percent of the change.
+    """
+    middle = (drive.max() + drive.min()) / 2
+    above = drive > middle
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        raise MeasureError("the drive has no edge")
+    if crossings.size > 10:
+        raise MeasureError(f"the drive crosses its middle {crossings.size} times, so it is no clean step")
+    edges = [time[index] + (middle - drive[index]) / (drive[index + 1] - drive[index]) * (time[index + 1] - time[index]) for index in crossings]
+    # End each window 1% of the hold-off before the next edge's middle, clear of its first half.
+    starts = [time[0] + holdoff] + [edge + holdoff for edge in edges]
+    stops = [edge - 0.01 * holdoff for edge in edges] + [time[-1]]
+    for start, stop in zip(starts, stops):
+        if stop - start < holdoff:
+            raise MeasureError(f"only {stop - start + holdoff:.3g} s between edges, under twice the hold-off of {holdoff:g} s")
+    drive_levels = [level(time, drive, start, stop) for start, stop in zip(starts, stops)]
+    levels = [level(time, response, start, stop) for start, stop in zip(starts, stops)]
+
+    steps = []
+    for number, (edge, index) in enumerate(zip(edges, crossings)):
+        before, after = drive_levels[number], drive_levels[number + 1]
+        size = after - before
+        share = (drive - before) / size
+        start = np.nonzero(share[: index + 1] <= 0.02)[0]
+        stop = np.nonzero(share[index + 1 :] >= 0.98)[0]
+        if start.size == 0 or stop.size == 0:
+            raise MeasureError(f"the drive's edge at {edge:.4g} s does not go from level to level")
+        rise = time[index + 1 + stop[0]] - time[start[-1]]
+
+        change = levels[number + 1] - levels[number]
+        gain = change / size
+        if not 0.5 <= gain <= 1.5:
+            raise MeasureError(f"the response moved {change:.3g} V for the {size:.3g} V step at {edge:.4g} s, a gain of {gain:.3g}")
+        _, held = window(time, response, starts[number + 1], stops[number + 1])
+        if np.abs(held - levels[number + 1]).max() > 0.1 * abs(change):
+            raise MeasureError(f"the response to the step at {edge:.4g} s is still moving {holdoff:g} s later")
+        _, following = window(time, response, edge, stops[number + 1])
+        peak = following.max() if change > 0 else following.min()
+        steps.append({"time": edge, "size": size, "rise": rise, "overshoot": max(0.0, 100 * (peak - levels[number + 1]) / change)})
+    return steps
+
+
+def bench_buffer(folder, holdoff=1e-6, largest_step=1e-3, longest_edge=5e-9):
+    check_operating_point(folder)
+    point = read_values(folder / "buffer_op.txt")
+    if "iload" not in point:
+        raise MeasureError("buffer_op.txt has no iload")
+    for state in ("released", "armed"):
+        current = point.get(f"{state}_ipass")
+        if current is None:
+            raise MeasureError(f"buffer_op.txt has no {state}_ipass")
+        if not abs(current - point["iload"]) <= 0.05 * point["iload"]:
+            raise MeasureError(f"the {state} pass carries {current:.4g} A, not within 5% of iload {point['iload']:.4g} A")
+
     table = read_table(folder / "buffer.txt")
     time = column(table, "time")
-    return {"overshoot_pct": overshoot_percent(time, column(table, "vg"), 10e-6, 1e-6)}
+    figures = {}
+    for state, name in (("released", "overshoot_pct"), ("armed", "armed_overshoot_pct")):
+        steps = step_responses(time, column(table, f"{state}_in"), column(table, f"{state}_vg"), holdoff)
+        for step in steps:
+            if not 0 < abs(step["size"]) <= largest_step:
+                raise MeasureError(f"the {state} step at {step['time']:.4g} s is {step['size']:.3g} V, not up to {largest_step:g} V")
+            if step["rise"] >= longest_edge:
+                raise MeasureError(f"the {state} step at {step['time']:.4g} s takes {step['rise']:.3g} s, not under {longest_edge:g} s")
+        if not any(step["size"] > 0 for step in steps) or not any(step["size"] < 0 for step in steps):
+            raise MeasureError(f"the {state} drive does not step both ways")
+        figures[name] = max(step["overshoot"] for step in steps)
+    return figures
 
 
 def bench_shb(folder):
@@ -271,8 +535,10 @@ BENCHES = {
     "psr": bench_psr,
     "step": bench_step,
     "enable": bench_enable,
-    "iq": lambda folder: {"iq_ua": bench_supply_current(folder, "iq")["iq_ua"]},
-    "ishdn": lambda folder: {"ishdn_ua": bench_supply_current(folder, "ishdn")["ishdn_ua"]},
+    "iq": bench_iq,
+    "ishdn": bench_ishdn,
+    "dc": bench_dc,
+    "hold": bench_hold,
     "buffer": bench_buffer,
     "shb": bench_shb,
 }

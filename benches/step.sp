@@ -7,17 +7,20 @@ ren ens en 1k
 xdut vin vout vref en 0 vr_ldo
 iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
 
-.include released.inc
 
 .control
-* Where Newton, gmin and source stepping all fail, ngspice falls back to a transient from zero. Run
-* that fallback with a 20 us supply ramp past the soft start's 200 us timeout, so it ends released.
-optran 1 1 1 100n 400u 20u
-save v(vout) v(xdut.xopen.vea)
+* A failed operating point falls back to a transient from zero, which measure.py refuses. Its stop
+* is an odd multiple of the ramp, because ngspice leaves every source scaled by the ramp's value at
+* the stop for each later solve.
+optran 1 1 1 100n 420u 20u
+save v(vout) v(xdut.vea)
+save @n.xdut.xopen.xcore.xshb.xmtail1.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xshb.xmtail2.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 tran 10n 200u
-let vea = v(xdut.xopen.vea)
-wrdata step.txt v(vout) vea
+let vea = v(xdut.vea)
+let tail1 = @n.xdut.xopen.xcore.xshb.xmtail1.nsg13_hv_nmos[ids]
+let tail2 = @n.xdut.xopen.xcore.xshb.xmtail2.nsg13_hv_nmos[ids]
+wrdata step.txt v(vout) vea tail1 tail2
 .endc
 .end

@@ -93,16 +93,62 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossing():
         measure.phase_margin(frequency[:20], two_pole(frequency[:20], 1000, 100, 1e5))
 
 
+def simulate(case, folder, operating_points="2.5\n2.5\n"):
+    """Run a case deck in folder as signoff would, with its log and operating points."""
+    shutil.copy(CASES / case, folder)
+    run = subprocess.run(["ngspice", "-b", case], cwd=folder, check=True, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    (folder / "op_vout.txt").write_text(operating_points)
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_reading_on_a_simulated_loop(tmp_path):
     print("running ngspice on tests/cases/loop_two_pole.sp")
-    shutil.copy(CASES / "loop_two_pole.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "loop_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
-    (tmp_path / "op_vout.txt").write_text("2.5\n")
+    simulate("loop_two_pole.sp", tmp_path)
     figures = measure.bench_loop(tmp_path)
     expected_margin, expected_bandwidth = exact_margin(1000 * 10 / 11, 100, 1e5)
     assert figures["pm_deg"] == pytest.approx(expected_margin, abs=0.5)
     assert figures["ugb_hz"] == pytest.approx(expected_bandwidth, rel=0.02)
+    # the phase of two poles never reaches -180 degrees
+    # within one sample of 200 a decade on a slope of up to 40 dB a decade
+    assert figures["peak_db"] == pytest.approx(0, abs=0.25)
+    assert figures["gm_db"] == -figures["peak_db"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_loop_bench_gain_margin_on_a_simulated_loop(tmp_path):
+    print("running ngspice on tests/cases/loop_three_pole.sp")
+    simulate("loop_three_pole.sp", tmp_path)
+    figures = measure.bench_loop(tmp_path)
+    frequency = np.logspace(4, 7, 300001)
+    s = 1j * frequency
+    loop = 1000 * 10 / 11 / ((1 + s / 100) * (1 + s / 1e5) * (1 + s / 1e6))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    expected = -20 * np.log10(np.abs(loop[np.argmin(np.abs(phase + 180))]))
+    print(f"gain margin {figures['gm_db']:.3f} dB, expected {expected:.3f} dB")
+    assert figures["gm_db"] == pytest.approx(expected, abs=0.05)
+    # within one sample of 200 a decade on a slope of up to 40 dB a decade
+    assert figures["peak_db"] == pytest.approx(0, abs=0.25)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_loop_bench_refuses_a_fallback_or_a_missing_log(tmp_path):
+    simulate("loop_three_pole.sp", tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log + "\nTransient op started\nTransient op finished successfully\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("points", ["2.5\n", "2.5\n-2.8e-30\n", "-2.8e-30\n2.5\n", "2.5\n2.5\n2.5\n"])
+def test_loop_bench_checks_both_operating_points(tmp_path, points):
+    simulate("loop_three_pole.sp", tmp_path, points)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path)
 
 
 def test_settle_time_of_rising_and_falling_exponentials():
@@ -184,8 +230,6 @@ def test_regulation_check(tmp_path):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_refuses_an_operating_point_out_of_regulation(tmp_path):
-    shutil.copy(CASES / "loop_two_pole.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "loop_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
-    (tmp_path / "op_vout.txt").write_text("1.75\n")
+    simulate("loop_two_pole.sp", tmp_path, "1.75\n1.75\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(tmp_path)

@@ -16,11 +16,11 @@ set wr_singlescale
 set wr_vecnames
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-ac dec 40 1m 100meg
+ac dec 200 1m 100meg
 wrdata loop_v.txt v(vea) v(bufin)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 1m 100meg
+ac dec 200 1m 100meg
 wrdata loop_i.txt i(vprobe)
 .endc
 .end

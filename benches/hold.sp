@@ -1,0 +1,47 @@
+* held regulation at iload, kicked by a short load pulse
+.include common.inc
+vsupply vsup 0 {vdd}
+.param iload=10m
+
+ven ens 0 1.2
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+
+* resistive load, iload at 2.5 V, none at no load
+.if (iload > 0)
+rload vout 0 {2.5 / iload}
+.endif
+
+* kick of 10% of iload (10 uA at no load), 1 us at half height with 100 ns edges
+.param kick = {max(0.1 * iload, 10u)}
+ikick vout 0 pwl(0 0 10u 0 10.1u {kick} 11u {kick} 11.1u 0)
+
+* Run at least three periods of the slowest mode, which lengthens as the load falls. The step limit
+* keeps 30 points on a 2.4 MHz ring wherever the run is short.
+.csparam kick = {kick}
+.csparam vdd = {vdd}
+.csparam stop = {iload < 0.1m ? 2m : iload < 0.5m ? 1m : iload < 2m ? 0.5m : 0.3m}
+.csparam maxstep = {iload < 2m ? 50n : 14n}
+
+.control
+* A failed operating point falls back to a transient from zero, which measure.py refuses. Its stop
+* is an odd multiple of the ramp, because ngspice leaves every source scaled by the ramp's value at
+* the stop for each later solve.
+optran 1 1 1 100n 420u 20u
+save v(vout) v(xdut.xopen.vg) v(xdut.vea) v(xdut.xopen.zc) i(vsupply)
+
+* kick as measure.py reads it
+echo "start 10.05e-6" > hold_kick.txt
+echo "end 11.05e-6" >> hold_kick.txt
+echo "current $&kick" >> hold_kick.txt
+echo "vdd $&vdd" >> hold_kick.txt
+
+set wr_singlescale
+set wr_vecnames
+tran 10n $&stop 0 $&maxstep
+let vg = v(xdut.xopen.vg)
+let vea = v(xdut.vea)
+let zc = v(xdut.xopen.zc)
+wrdata hold.txt v(vout) vg vea zc i(vsupply)
+.endc
+.end
