@@ -2,7 +2,7 @@
 
 .subckt vr_ldo_open vin vout vref en gnd vea bufin
 xcore vin gnd vref fb vea en_i isns vg zc ibuf vr_core
-xcomp vea zc gnd vr_comp
+xcomp vea zc vin gnd vr_comp
 xbuf vin gnd bufin vg ibuf en_i ss vr_buf
 xpass vin vout vg isns isl vr_pass
 xfb vout fb fbh gnd vr_fb

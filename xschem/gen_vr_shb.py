@@ -7,6 +7,7 @@ OUT = Path(__file__).with_name("vr_shb.sch")
 NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
 RPPD = "sg13g2_pr/rppd.sym"
+RHIGH = "sg13g2_pr/rhigh.sym"
 CMIM = "sg13g2_pr/cap_cmim.sym"
 
 # sizes
@@ -18,7 +19,13 @@ OU = ("4u", "1u")       # clamp diode unit
 AU = ("8u", "4u")        # adaptive mirror
 RU = ("0.5e-6", "263.5e-6")  # rppd unit, 137 kOhm
 RC_UNITS = 16
-CDYN = ("48e-6", "48e-6")
+CDYN = ("26e-6", "26e-6")
+ZU = ("2u", "4u")        # zc sink, a quarter of the adaptive mirror
+QU = ("4u", "1u")        # dynamic sense diode
+KU = ("25u", "4u")       # dynamic threshold, 1.25 core units
+EU = ("4u", "1u")        # dynamic excess mirror
+RF = ("0.5e-6", "677e-6")  # rhigh, 2 MOhm
+CF = ("14e-6", "14e-6")
 
 items = []   # (kind, symbol, x, y, props, pins, comment)
 texts = []   # (text, x, y, size)
@@ -36,9 +43,14 @@ def mos(kind, name, x, y, d, g, s, size, comment):
     items.append((sym, x, y, props, pins, comment))
 
 
-def res(name, x, y, p, m, comment):
-    props = (f"name={name} w={RU[0]} l={RU[1]} model=rppd body=gnd spiceprefix=X b=0 m=1")
-    items.append((RPPD, x, y, props, [((0, -30), p), ((0, 30), m)], comment))
+def res(name, x, y, p, m, comment, size=None, model="rppd"):
+    if size is None:
+        size = RU
+    else:
+        model = "rhigh"
+    props = (f"name={name} w={size[0]} l={size[1]} model={model} body=gnd spiceprefix=X b=0 m=1")
+    sym = RPPD if model == "rppd" else RHIGH
+    items.append((sym, x, y, props, [((0, -30), p), ((0, 30), m)], comment))
 
 
 def cap(name, x, y, c0, c1, size, comment):
@@ -62,7 +74,6 @@ mos("p", "MOFFPB", c * COL, 2 * ROW, "pb", "en_i", "vin", ("1u", "0.45u"), "swit
 mos("n", "MOFFNB", c * COL, 4 * ROW, "nb", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFX", c * COL, 5 * ROW, "start", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFMAX", c * COL, 6 * ROW, "nmax", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
-mos("n", "MOFFZC", c * COL, 7 * ROW, "zc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 
 # start-up
 c = 1
@@ -99,19 +110,32 @@ for i in range(RC_UNITS):
 
 # fixed bias outputs
 c = 7
-label("I_min, I_buf, zc threshold", c * COL - 40, -260)
+label("I_min, I_buf", c * COL - 40, -260)
 mos("n", "MMIN1", c * COL, 0, "sum", "nb", "gnd", NU, "core unit, I_min")
 mos("n", "MMIN2", c * COL, ROW, "sum", "nb", "gnd", NU, "core unit, I_min")
 mos("n", "MBUF1", c * COL, 2 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
 mos("n", "MBUF2", c * COL, 3 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
-mos("n", "MZCREF", c * COL, 4 * ROW, "zc", "nb", "gnd", ("46u", "2u"), "1.6 uA threshold, midway from I_min to 3 uA")
 
 # adaptive and dynamic
 c = 8
 label("adaptive and dynamic", c * COL - 40, -260)
 mos("n", "MADA1", c * COL, 0, "isns", "isns", "gnd", AU, "10 uA in moderate inversion")
-mos("n", "MADA2", c * COL, ROW, "sum", "isns", "gnd", AU, "1:1 with the sense diode")
-cap("CDYN", c * COL, 2 * ROW + 40, "vg", "sum", CDYN, "3.5 pF, 3 uA at 1 V/us")
+mos("n", "MADA2", c * COL, ROW, "sum", "isf", "gnd", AU, "1:1 with the sense diode")
+mos("n", "MZS", c * COL, 2 * ROW, "zc", "isns", "gnd", ZU, "I_ada/4 into the M_Z replica")
+res("RF", c * COL + 100, 3 * ROW + 40, "isns", "isf", "2 MOhm rhigh, adaptive filter", RF)
+cap("CF", c * COL + 100, 5 * ROW + 40, "isf", "gnd", CF, "0.3 pF, pole near 270 kHz")
+
+# one-way dynamic branch
+c = 14
+label("dynamic, one way", c * COL - 40, -260)
+cap("CDYN", c * COL, 40, "vg", "dq", CDYN, "1 pF, 1 uA at 1 V/us")
+mos("p", "MDS", c * COL, 2 * ROW, "dq", "dq", "vin", QU, "sense diode, I_q at rest")
+mos("n", "MDQ", c * COL, 3 * ROW, "dq", "nb", "gnd", NU, "core unit, I_q 0.5 uA")
+c = 15
+mos("p", "MDC", c * COL, 0, "dy", "dq", "vin", QU, "copy of the sense diode")
+mos("n", "MDK", c * COL, ROW, "dy", "nb", "gnd", KU, "1.25 units, holds dy low at rest")
+mos("n", "MDE", c * COL, 2 * ROW, "dy", "dy", "gnd", EU, "takes the excess only")
+mos("n", "MDM", c * COL, 3 * ROW, "sum", "dy", "gnd", EU, "excess into the sum")
 
 # sum diode and copies
 c = 9
@@ -121,8 +145,6 @@ for i in range(4):
 c = 10
 mos("p", "MHYB1", c * COL, 0, "chain", "sum", "vin", DU, "sum unit, half of I_hyb")
 mos("p", "MHYB2", c * COL, ROW, "chain", "sum", "vin", DU, "sum unit, half of I_hyb")
-for i in range(4):
-    mos("p", f"MZC{i+1}", c * COL + 100 * (i % 2), (2 + i // 2) * ROW, "zc", "sum", "vin", DU, "sum unit, zc compares all of I_hyb")
 
 # clamp
 c = 11
@@ -141,7 +163,10 @@ label("Shaped-hybrid bias. Written by gen_vr_shb.py; edit that script, not this 
 label("One 400 um device holds the pull-up near 0.1 uA, so it is only the DC backup. A stack of short devices left floating nodes while disabled.", 1 * COL - 40, 7 * ROW + 20, 0.2)
 label("CKICK starts the core on the en_i edge; the stack alone takes about 5 us.", 1 * COL - 40, 7 * ROW + 50, 0.2)
 label("R_c across MX subtracts a Vgs/R current from I_f, so I_max rises about as T^1.8.", 4 * COL - 40, 5 * ROW + 20, 0.2)
-label("CDYN counts against the 80 pF gate budget.", 8 * COL - 40, 3 * ROW + 20, 0.2)
+label("RF and CF slow I_ada to the tail, because above 2 MHz the path vg, isns, tail, vea, vg is positive feedback with a gain above one.", 8 * COL - 40, 6 * ROW + 20, 0.2)
+label("CDYN counts against the 80 pF gate budget.", 14 * COL - 40, 4 * ROW + 20, 0.2)
+label("MDK sinks 0.625 uA against the 0.5 uA copy of MDS, so dy rests at ground and the branch is open in small signal.", 14 * COL - 40, 4 * ROW + 50, 0.2)
+label("Only a falling vg lifts MDS above 0.625 uA; the excess then adds to I_hyb, and the clamp still limits the tail.", 14 * COL - 40, 4 * ROW + 80, 0.2)
 label("MCH sits on a half copy of the tail clamp, so csrc tracks tsrc in mirror mode.", 11 * COL - 40, 8 * ROW + 20, 0.2)
 label("In clamp mode chain rises to vin and MTAIL becomes a switch above MCLT.", 11 * COL - 40, 8 * ROW + 50, 0.2)
 label("Edges couple the clamp gates' channel charge into nmax; I_B overshoots I_max briefly.", 11 * COL - 40, 8 * ROW + 80, 0.2)
