@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation against the
 specification. Each failing case below was fixed in the plan, and the table names the row or run
 of signoff/vesper-rail.toml that covers it. A covering row that is not met yet is listed in
-signoff/pending with its reason.
+signoff/pending with its reason. Rows T1 to T9 come from simulating the first cut, and U1 to U5 from
+reading the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,73 @@ signoff/pending with its reason.
        fbi alone was tried first: the adaptive-bias loop (vg, isns, tail, vea) then stayed closed, and
        vg wandered by tens of millivolts at 10 mA before the step.
      - row buffer_overshoot (bench buffer)
+   * - T1
+     - tt, 3 mA, constant supply and load: the first cut oscillates at 1.6 MHz (2.4 MHz at ss_cold), because C_dyn couples vg into the bias both ways.
+     - serious
+     - I_dyn is one way: a threshold of 1.25 times the sense diode's rest current holds the branch open in small signal.
+     - rows hold_ring (bench hold, 0 to 50 mA) and gain_margin (bench loop), every corner
+   * - T2
+     - The loop bench opened at the divider and swept 20 points a decade, so it missed the local loops through vg and stepped over their resonance.
+     - serious
+     - The loop opens at the buffer input (vr_ldo_open ports vea and bufin), 200 points a decade, and measure.py refuses a sweep whose phase moves more than 10 degrees between points where the gain is above 0.1. The gain margin is printed.
+     - row gain_margin at every load of the phase-margin rows; fault adaptive_filter_bypassed
+   * - T3
+     - Armed soft start at tt: a limit cycle with zc rail to rail, T1 in large signal.
+     - serious
+     - As T1, and zc is no longer a comparator: it is the gate of M_Z's replica, fed from a quarter of I_ada.
+     - benches enable and enable_reen report vea_ring_mv; row hold_ring
+   * - T4
+     - Load step at tt: the tail falls to 0.17 uA and peaks at 8.35 uA.
+     - serious
+     - One-way I_dyn on top of I_min + I_ada, with the clamp at I_max.
+     - rows tail_dip and tail_peak (bench step)
+   * - T5
+     - The buffer bench stepped a current into vg and read 0.007 % for any buffer.
+     - serious
+     - Block bench of vr_buf with vr_pass, vr_shb and the gate route, its input held by a bench servo and stepped by 0.5 mV both ways with 2 ns edges, released and armed.
+     - rows buffer_overshoot and buffer_overshoot_armed
+   * - T6
+     - PSR at 10 kHz and 50 mA was 22 dB, because C_Z to ground held vea still while vin moved.
+     - serious
+     - C_Z returns to vin.
+     - row psr_10k (54.8 dB at tt)
+   * - T7
+     - Eight binding rows had no judged value: a partial node set and the fallback's supply ramp.
+     - serious
+     - No node sets, fallback stop at 420 us with a 20 us ramp, a run whose operating point came from the fallback is refused, keepers on vr_en's idle nodes.
+     - every row judged in every run (runs that still fail are listed in signoff/pending)
+   * - T8
+     - Quiescent current 31.6 uA, with 17.7 uA in the bias block at 50 mA.
+     - moderate
+     - The zc comparator and its copy of I_hyb are gone. Further margin work is open.
+     - row iq
+   * - T9
+     - The sense unit's drain runs at 2.4 to 2.8 V against the pass's 0.8 V, so I_ada is 7 to 28 % high.
+     - moderate
+     - Not fixed yet. R_Z now follows I_ada continuously, so the error moves R_Z rather than a switch point.
+     - bench shb; loop rows
+   * - U1
+     - A zc comparator with hysteresis leaves a load band with two states of M_Z.
+     - serious
+     - zc is continuous in I_ada, so there is no switching load and no second state to run.
+     - rows pm_midload and hold_ring
+   * - U2
+     - rppd of 3 MOhm carries about 0.27 pF at each end.
+     - moderate
+     - R1 (0.33 MOhm rppd) faces vea. The high section (rhigh) sits behind C_Z at vin.
+     - loop rows
+   * - U3
+     - A hold run that starts at a true operating point sees nothing.
+     - serious
+     - The hold bench kicks the load by 10 % for 1 us, runs 0.3 to 2 ms and judges the decay of the ring from the first to the last third.
+     - row hold_ring
+   * - U4
+     - Armed, any falling step above about 2 mV slews and reads 0 %.
+     - serious
+     - 0.5 mV steps with 2 ns edges, level taken at least 1 us after each edge.
+     - rows buffer_overshoot and buffer_overshoot_armed
+   * - U5
+     - A one-way I_dyn still lifts the tail past I_max on a falling gate.
+     - moderate
+     - I_dyn enters before the clamp. The tail still peaks about 16 % over its clamped level on the edge.
+     - row tail_peak (listed in signoff/pending)

@@ -49,7 +49,7 @@ def row_table(values, label):
             worst_text, where = "no judged value", "signoff/pending"
         tt_text = ", ".join(f"{value:.4g}" for value in typical) or "-"
         kind = "stretch" if row.get("stretch") else "binding"
-        lines.append(f"| {row['about']} | {bound(row)} | {row['unit']} | {tt_text} | {worst_text} | {where} | {kind} |")
+        lines.append(f"| {row['about']} | {bound(row)} | {row.get('unit', '-')} | {tt_text} | {worst_text} | {where} | {kind} |")
     lines.append("")
     lines.append(f"Source: schematic simulation, {label}. Worst is over every corner, load and mismatch sample that the row names.")
     return lines

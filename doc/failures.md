@@ -120,22 +120,53 @@ vin whenever the limiter is off.
 The limiter's run signal was taken from one latch node, so the timers were reset before the other latch
 node had flipped, and ngspice stopped at release at ff_cold. run now follows ss.
 
+## Steady-state oscillation at 3 mA
+
+The first cut oscillated at constant supply and load at 3 mA (1.6 MHz at tt, 2.4 MHz at ss_cold, with zc
+switching M_Z every cycle). C_dyn coupled vg into the sum diode both ways, so vg, C_dyn, the tail, vea and
+the buffer closed a local loop with a gain above one near 2 MHz. The first loop bench missed it for two
+reasons: it opened the loop at the divider, which leaves every loop through vg closed inside the forward
+path, and it swept 20 points a decade, which stepped over the resonance. The same loop caused the limit
+cycle seen while the soft start was armed. Opened at the buffer input, the loop bench gives -110 degrees
+on the first cut at 3 mA and tt. The dynamic branch is now one way (MDS, MDC, MDK, MDE and MDM in
+vr_shb): MDK sinks 1.25 times the copy of the sense diode's rest current, so dy rests at ground and the
+branch passes only the part of C_dyn's current that a falling vg adds above that threshold.
+
+## Adaptive branch as positive feedback above 1 MHz
+
+With the dynamic branch made one way, the loop bench still showed the loop gain rising again to +3 to
++5 dB near 5 MHz at 10 mA, with the phase through -180 degrees, on the first cut as well as on the
+revision. An AC short at isns, at the clamp's chain node or at the tail each removed it, so the path is
+vg, the sense unit, the adaptive mirror, the tail and the amplifier's common-mode response at vea. A
+filter of 2 MOhm (rhigh) and 0.3 pF between the sense diode and MADA2 slows I_ada into the tail, and the
+gain margin at 10 mA and tt is about 18 dB. With 2 pF the filter delayed the tail by 4 us in the load step
+and the undershoot was 70 mV at tt. The planted fault adaptive_filter_bypassed wires MADA2 to isns again,
+and a `signoff sim` of bench loop gives gain_margin -3.0 dB at 10 mA and tt with it. It is not listed as a
+[[fault]] yet (signoff/pending).
+
+## Load step with the slow adaptive branch and the one-way dynamic branch
+
+With 3.5 pF of C_dyn the one-way branch made the 1 to 50 mA step ring at about 2 MHz while vg fell, since
+a rising tail drops vea through R_Z and the gate falls faster still. At 1 pF the ring is a short staircase
+that ends with the edge, and the undershoot is 46.3 mV at tt (`signoff sim` of bench step, schematic).
+Without the dynamic branch it was 47.9 mV. The tail peaks 16% over its clamped level on that edge
+(tail_peak, listed in signoff/pending).
+
+## R_Z and C_Z after the revision
+
+C_Z returns to vin and sits between R1 and the shunted section, so M_Z (a PMOS at vin) and its replica
+MZR see no level shift. zc is the replica's gate, fed with a quarter of I_ada before the dynamic branch,
+so R_Z falls smoothly with load (about 1.5 MOhm at 1 mA and 0.47 MOhm at 10 mA at tt) and M_Z never
+follows I_dyn. The zc comparator and its switching are gone. The supply rejection at 10 kHz and 50 mA went
+from 22.1 to 54.8 dB at tt.
+
 ## Open: operating points
 
-The benches that start in regulation (loop, dc, psr, buffer, step, iq and two start-up cases) need ngspice
-to find the operating point of the whole regulator with its latch, timers and self-biased reference. In a
-survey of the loop bench at 10 loads and 5 corners, Newton with gmin and source stepping failed in 7 to 11
-of the 50 runs, with NaN in every node, and the transient fallback failed in some of those. Which device
-model returns the NaN has not been found. Replacing every kit resistor by an ideal one of the same value
-did not let Newton converge in a failing run (ff_cold, no load), so the resistor model is not the cause. 1 TOhm shunts on every node, node sets for the regulating state,
-and a 400 us transient fallback with a 20 us supply ramp brought it to 4 of 50, and the runs that still
-fail are listed in signoff/pending. A dc bench that starts from the en edge converged everywhere it was
-tried but took minutes a run, too long for 150 mismatch samples.
-
-## Open: limit cycle while the soft start is armed
-
-On a re-enable at tt the loop limit-cycles while ss is high (vg 2.70 to 2.80 V, about 0.45 us period),
-with zc swinging 0 to 1.2 V so that M_Z switches every cycle, and tail and the limiter's isl tracking node
-moving with it. Removing the buffer's cap made it larger, so the buffer is not its cause. The loop through
-C_dyn, zc and M_Z, or the isl tracking amplifier, is suspected and has not been confirmed. The start-up rows
-are met with it present.
+The benches that start in regulation (loop, dc, psr, step, iq, hold and two start-up cases) need ngspice
+to find the operating point of the whole regulator with its latch, timers and self-biased reference. The
+partial node sets are gone, the transient fallback now stops at an odd multiple of its ramp (420 us with
+20 us), and measure.py refuses a run whose operating point came from that fallback. vr_en gives its idle
+comparator tails, mirror diodes and gate stack nodes a keeper to ground or vin while run or ss is low. A
+survey without rshunt on the first-cut regulator at five corners and six loads found 6 of 30 runs without an
+operating point both before and after the keepers (different runs). The runs that still fail are listed
+in signoff/pending.
