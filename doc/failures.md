@@ -128,7 +128,9 @@ the buffer closed a local loop with a gain above one near 2 MHz. The first loop 
 reasons: it opened the loop at the divider, which leaves every loop through vg closed inside the forward
 path, and it swept 20 points a decade, which stepped over the resonance. The same loop caused the limit
 cycle seen while the soft start was armed. Opened at the buffer input, the loop bench gives -110 degrees
-on the first cut at 3 mA and tt. The dynamic branch is now one way (MDS, MDC, MDK, MDE and MDM in
+on the first cut at 3 mA and tt, and the hold bench gives a ring_decay of 0.93 with 941 zc edges
+(limit 0.5). At ss_cold and 3 mA the hold bench found no DC operating point on the first cut and refused
+the run. The dynamic branch is now one way (MDS, MDC, MDK, MDE and MDM in
 vr_shb): MDK sinks 1.25 times the copy of the sense diode's rest current, so dy rests at ground and the
 branch passes only the part of C_dyn's current that a falling vg adds above that threshold.
 
