@@ -447,12 +447,12 @@ def step_responses(time, drive, response, holdoff):
     """
     middle = (drive.max() + drive.min()) / 2
     above = drive > middle
-    crossings = np.nonzero(above[:-1] != above[1:])[0]
-    if crossings.size == 0:
+    passes = np.nonzero(above[:-1] != above[1:])[0]
+    if passes.size == 0:
         raise MeasureError("the drive has no edge")
-    if crossings.size > 10:
-        raise MeasureError(f"the drive crosses its middle {crossings.size} times, so it is no clean step")
-    edges = [time[index] + (middle - drive[index]) / (drive[index + 1] - drive[index]) * (time[index + 1] - time[index]) for index in crossings]
+    if passes.size > 10:
+        raise MeasureError(f"the drive crosses its middle {passes.size} times, so it is no clean step")
+    edges = [time[index] + (middle - drive[index]) / (drive[index + 1] - drive[index]) * (time[index + 1] - time[index]) for index in passes]
     # End each window 1% of the hold-off before the next edge's middle, clear of its first half.
     starts = [time[0] + holdoff] + [edge + holdoff for edge in edges]
     stops = [edge - 0.01 * holdoff for edge in edges] + [time[-1]]
@@ -463,7 +463,7 @@ def step_responses(time, drive, response, holdoff):
     levels = [level(time, response, start, stop) for start, stop in zip(starts, stops)]
 
     steps = []
-    for number, (edge, index) in enumerate(zip(edges, crossings)):
+    for number, (edge, index) in enumerate(zip(edges, passes)):
         before, after = drive_levels[number], drive_levels[number + 1]
         size = after - before
         share = (drive - before) / size

@@ -43,11 +43,7 @@ def mos(kind, name, x, y, d, g, s, size, comment):
     items.append((sym, x, y, props, pins, comment))
 
 
-def res(name, x, y, p, m, comment, size=None, model="rppd"):
-    if size is None:
-        size = RU
-    else:
-        model = "rhigh"
+def res(name, x, y, p, m, comment, size=RU, model="rppd"):
     props = (f"name={name} w={size[0]} l={size[1]} model={model} body=gnd spiceprefix=X b=0 m=1")
     sym = RPPD if model == "rppd" else RHIGH
     items.append((sym, x, y, props, [((0, -30), p), ((0, 30), m)], comment))
@@ -122,7 +118,7 @@ label("adaptive and dynamic", c * COL - 40, -260)
 mos("n", "MADA1", c * COL, 0, "isns", "isns", "gnd", AU, "10 uA in moderate inversion")
 mos("n", "MADA2", c * COL, ROW, "sum", "isf", "gnd", AU, "1:1 with the sense diode")
 mos("n", "MZS", c * COL, 2 * ROW, "zc", "isns", "gnd", ZU, "I_ada/4 into the M_Z replica")
-res("RF", c * COL + 100, 3 * ROW + 40, "isns", "isf", "2 MOhm rhigh, adaptive filter", RF)
+res("RF", c * COL + 100, 3 * ROW + 40, "isns", "isf", "2 MOhm rhigh, adaptive filter", RF, "rhigh")
 cap("CF", c * COL + 100, 5 * ROW + 40, "isf", "gnd", CF, "0.3 pF, pole near 270 kHz")
 
 # one-way dynamic branch
