@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim check test plots clean
+.PHONY: netlist sim check test plots clean crossing enable-mismatch
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,32 @@ check: netlist
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	python3 -m pytest -v tests
+
+# Crossing runs, outside CI: each block's shortest bench once at each crossing corner of
+# benches/crossing.toml, four at a time (one ngspice thread each); the loop's benches at 10 mA.
+# Results go to doc/crossing.md.
+CROSS_CORNERS := ss_cold ff_hot_2v8 ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := shb buffer enable dc loop
+crossing: netlist
+	@mkdir -p build/crossing
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
+		xargs -P 4 -L 1 sh -c 'case $$1 in dc|loop) at="--at iload=0.01";; *) at="";; esac; \
+			signoff sim benches/crossing.toml $$1 --corner $$0 --samples 0 $$at \
+			--out build/crossing/$$0_$$1 > build/crossing/$$0_$$1.log 2>&1; \
+			echo "$$0 $$1 exit $$?"'
+	@cat build/crossing/*.log
+
+# Enable benches with 30 mismatch samples at ff_hot and ss_cold, outside CI, one case at a time
+# (signoff runs the samples in parallel and prints each figure's spread over them). Results go to
+# doc/enable_mismatch.md.
+MISMATCH_BENCHES := enable enable_reen
+enable-mismatch: netlist
+	@mkdir -p build/enable_mismatch
+	@for c in ff_hot ss_cold; do for b in $(MISMATCH_BENCHES); do \
+		signoff sim signoff/vesper-rail.toml $$b --corner $$c --samples 30 \
+			--out build/enable_mismatch/$${c}_$$b > build/enable_mismatch/$${c}_$$b.log 2>&1; \
+		echo "$$c $$b exit $$?"; done; done
+	@grep -h 'mismatch:\|gave no value' build/enable_mismatch/*.log
 
 clean:
 	rm -rf build

@@ -31,15 +31,16 @@ xarmed vin_armed vin_armed in_armed vg_armed vout_armed gate_drive
 vsense_armed vout_armed load_armed 0
 rload_armed load_armed 0 {2.5 / max(iload, 1n)}
 
-* Servo each input so that vout sits at 2.5 V, which puts iload in the pass. The servo is clamped to
-* the rails to keep Newton off a solution with the input at megavolts. After the first operating
+* Servo each input so that vout sits at 2.5 V, which puts iload in the pass. The servo saturates
+* smoothly (tanh) at the rails, which keeps Newton off a solution with the input at megavolts; a hard
+* min/max clamp there has a kink where Newton stalled (ff_cold, 0.1 mA). After the first operating
 * point the control section pins the hold node to a source at the servo's value, because a hold
 * capacitor lets the node wander by reltol times its voltage, which is more than the step.
-bservo_released drive_released 0 v = max(0, min({vdd}, {vdd / 2} + 1000 * (v(vout_released) - 2.5)))
+bservo_released drive_released 0 v = {vdd / 2} * (1 + tanh(1000 * (v(vout_released) - 2.5) / {vdd / 2}))
 rservo_released drive_released hold_released 1
 vpin_released pin_released 0 0
 rpin_released pin_released hold_released 1e15
-bservo_armed drive_armed 0 v = max(0, min({vdd}, {vdd / 2} + 1000 * (v(vout_armed) - 2.5)))
+bservo_armed drive_armed 0 v = {vdd / 2} * (1 + tanh(1000 * (v(vout_armed) - 2.5) / {vdd / 2}))
 rservo_armed drive_armed hold_armed 1
 vpin_armed pin_armed 0 0
 rpin_armed pin_armed hold_armed 1e15

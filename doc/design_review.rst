@@ -144,8 +144,8 @@ reading the revised plan.
    * - T7
      - Eight binding rows had no judged value: a partial node set and the fallback's supply ramp.
      - serious
-     - No node sets, fallback stop at 420 us with a 20 us ramp, a run whose operating point came from the fallback is refused, keepers on vr_en's idle nodes.
-     - every row judged in every run (runs that still fail are listed in signoff/pending)
+     - No partial node sets: each deck first starts the regulator from rest (benches/start.inc), writes a complete node set from that state and takes its operating point by Newton in a second pass; the fallback's stop is 420 us with a 20 us ramp, a run whose operating point came from the fallback is refused, keepers on vr_en's idle nodes.
+     - every row judged in every run of the whole signoff run (runs that still fail are listed in signoff/pending); tests/test_start.py
    * - T8
      - Quiescent current 31.6 uA, with 17.7 uA in the bias block at 50 mA.
      - moderate
@@ -179,5 +179,5 @@ reading the revised plan.
    * - U5
      - A one-way I_dyn still lifts the tail past I_max on a falling gate.
      - moderate
-     - I_dyn enters before the clamp. The tail still peaks about 16 % over its clamped level on the edge.
-     - row tail_peak (listed in signoff/pending)
+     - I_dyn enters before the clamp. The clamp gates' kick into nmax, which lifted the tail 13 to 19 % over its clamped level, is held by 8 pF on nmax (doc/failures.md, attempt 3).
+     - row tail_peak

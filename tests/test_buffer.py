@@ -175,7 +175,6 @@ def test_command_prints_both_figures(tmp_path, capsys):
     assert float(printed["armed_overshoot_pct"]) == pytest.approx(expected_overshoot(0.5), abs=0.2)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_bench_reading_on_simulated_second_order_steps(tmp_path):
     print("running ngspice on tests/cases/buffer_second_order.sp")
     shutil.copy(CASES / "buffer_second_order.sp", tmp_path)

@@ -101,7 +101,6 @@ def simulate(case, folder, operating_points="2.5\n2.5\n"):
     (folder / "op_vout.txt").write_text(operating_points)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_reading_on_a_simulated_loop(tmp_path):
     print("running ngspice on tests/cases/loop_two_pole.sp")
     simulate("loop_two_pole.sp", tmp_path)
@@ -115,7 +114,6 @@ def test_loop_bench_reading_on_a_simulated_loop(tmp_path):
     assert figures["gm_db"] == -figures["peak_db"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_gain_margin_on_a_simulated_loop(tmp_path):
     print("running ngspice on tests/cases/loop_three_pole.sp")
     simulate("loop_three_pole.sp", tmp_path)
@@ -131,7 +129,6 @@ def test_loop_bench_gain_margin_on_a_simulated_loop(tmp_path):
     assert figures["peak_db"] == pytest.approx(0, abs=0.25)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_refuses_a_fallback_or_a_missing_log(tmp_path):
     simulate("loop_three_pole.sp", tmp_path)
     log = (tmp_path / "run.log").read_text()
@@ -143,7 +140,6 @@ def test_loop_bench_refuses_a_fallback_or_a_missing_log(tmp_path):
         measure.bench_loop(tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("points", ["2.5\n", "2.5\n-2.8e-30\n", "-2.8e-30\n2.5\n", "2.5\n2.5\n2.5\n"])
 def test_loop_bench_checks_both_operating_points(tmp_path, points):
     simulate("loop_three_pole.sp", tmp_path, points)
@@ -228,7 +224,6 @@ def test_regulation_check(tmp_path):
             measure.check_regulation(tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_bench_refuses_an_operating_point_out_of_regulation(tmp_path):
     simulate("loop_two_pole.sp", tmp_path, "1.75\n1.75\n")
     with pytest.raises(measure.MeasureError):

@@ -98,6 +98,8 @@ label("I_max shaping", c * COL - 40, -260)
 for i in range(4):
     mos("p", f"MPF{i+1}", c * COL, i * ROW, "nmax", "pb", "vin", PU, "core unit, sets I_f")
 mos("n", "MX", c * COL, 4 * ROW, "nmax", "nmax", "gnd", ("4.9u", "10u"), "narrower than the unit, trims I_max")
+cap("CNMAX", c * COL + 100, 6 * ROW + 40, "nmax", "gnd", ("73e-6", "73e-6"), "8 pF, holds nmax against the clamp gates' kick")
+cap("CKMAX", c * COL + 100, 8 * ROW + 40, "en_i", "nmax", ("43e-6", "43e-6"), "2.7 pF, lifts nmax near its level on the en_i edge")
 c = 5
 nodes = ["nmax"] + [f"rshape{i}" for i in range(1, RC_UNITS)] + ["gnd"]
 for i in range(RC_UNITS):
@@ -109,6 +111,7 @@ c = 7
 label("I_min, I_buf", c * COL - 40, -260)
 mos("n", "MMIN1", c * COL, 0, "sum", "nb", "gnd", NU, "core unit, I_min")
 mos("n", "MMIN2", c * COL, ROW, "sum", "nb", "gnd", NU, "core unit, I_min")
+mos("n", "MMIN3", c * COL + 100, ROW, "sum", "nb", "gnd", NU, "third unit: I_min 1.5 uA, 1 uA at ss_cold")
 mos("n", "MBUF1", c * COL, 2 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
 mos("n", "MBUF2", c * COL, 3 * ROW, "ibuf", "nb", "gnd", NU, "core unit, I_buf")
 
@@ -165,7 +168,7 @@ label("MDK sinks 0.625 uA against the 0.5 uA copy of MDS, so dy rests at ground 
 label("Only a falling vg lifts MDS above 0.625 uA; the excess then adds to I_hyb, and the clamp still limits the tail.", 14 * COL - 40, 4 * ROW + 80, 0.2)
 label("MCH sits on a half copy of the tail clamp, so csrc tracks tsrc in mirror mode.", 11 * COL - 40, 8 * ROW + 20, 0.2)
 label("In clamp mode chain rises to vin and MTAIL becomes a switch above MCLT.", 11 * COL - 40, 8 * ROW + 50, 0.2)
-label("Edges couple the clamp gates' channel charge into nmax; I_B overshoots I_max briefly.", 11 * COL - 40, 8 * ROW + 80, 0.2)
+label("Edges couple the clamp gates' channel charge into nmax; CNMAX holds the overshoot of I_B past I_max under 10%.", 11 * COL - 40, 8 * ROW + 80, 0.2)
 
 PORTS = [("vin", "iopin.sym"), ("gnd", "iopin.sym"), ("en_i", "ipin.sym"), ("isns", "iopin.sym"),
          ("vg", "ipin.sym"), ("tail", "iopin.sym"), ("zc", "opin.sym"), ("ibuf", "iopin.sym")]

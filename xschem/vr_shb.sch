@@ -33,6 +33,8 @@ T {core unit, sets I_f} 720 250 0 0 0.15 0.15 {}
 T {core unit, sets I_f} 720 450 0 0 0.15 0.15 {}
 T {core unit, sets I_f} 720 650 0 0 0.15 0.15 {}
 T {narrower than the unit, trims I_max} 720 850 0 0 0.15 0.15 {}
+T {8 pF, holds nmax against the clamp gates' kick} 820 1290 0 0 0.15 0.15 {}
+T {2.7 pF, lifts nmax near its level on the en_i edge} 820 1690 0 0 0.15 0.15 {}
 T {unit of R_c, count sets the TC} 920 50 0 0 0.15 0.15 {}
 T {unit of R_c, count sets the TC} 920 190 0 0 0.15 0.15 {}
 T {unit of R_c, count sets the TC} 920 330 0 0 0.15 0.15 {}
@@ -51,6 +53,7 @@ T {unit of R_c, count sets the TC} 1120 330 0 0 0.15 0.15 {}
 T {unit of R_c, count sets the TC} 1120 470 0 0 0.15 0.15 {}
 T {core unit, I_min} 1320 50 0 0 0.15 0.15 {}
 T {core unit, I_min} 1320 250 0 0 0.15 0.15 {}
+T {third unit: I_min 1.5 uA, 1 uA at ss_cold} 1420 250 0 0 0.15 0.15 {}
 T {core unit, I_buf} 1320 450 0 0 0.15 0.15 {}
 T {core unit, I_buf} 1320 650 0 0 0.15 0.15 {}
 T {10 uA in moderate inversion} 1520 50 0 0 0.15 0.15 {}
@@ -105,7 +108,7 @@ T {MDK sinks 0.625 uA against the 0.5 uA copy of MDS, so dy rests at ground and 
 T {Only a falling vg lifts MDS above 0.625 uA; the excess then adds to I_hyb, and the clamp still limits the tail.} 2760 880 0 0 0.2 0.2 {}
 T {MCH sits on a half copy of the tail clamp, so csrc tracks tsrc in mirror mode.} 2160 1620 0 0 0.2 0.2 {}
 T {In clamp mode chain rises to vin and MTAIL becomes a switch above MCLT.} 2160 1650 0 0 0.2 0.2 {}
-T {Edges couple the clamp gates' channel charge into nmax; I_B overshoots I_max briefly.} 2160 1680 0 0 0.2 0.2 {}
+T {Edges couple the clamp gates' channel charge into nmax; CNMAX holds the overshoot of I_B past I_max under 10%.} 2160 1680 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -260 0 0 {name=p1 lab=vin}
 C {iopin.sym} -300 -240 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=en_i}
@@ -255,230 +258,241 @@ C {lab_pin.sym} 820 770 0 1 {name=p117 lab=nmax}
 C {lab_pin.sym} 780 800 0 0 {name=p118 lab=nmax}
 C {lab_pin.sym} 820 830 0 1 {name=p119 lab=gnd}
 C {lab_pin.sym} 820 800 0 1 {name=p120 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 900 1240 0 0 {name=CNMAX model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1210 0 1 {name=p121 lab=nmax}
+C {lab_pin.sym} 900 1270 0 1 {name=p122 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 900 1640 0 0 {name=CKMAX model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1610 0 1 {name=p123 lab=en_i}
+C {lab_pin.sym} 900 1670 0 1 {name=p124 lab=nmax}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RSHAPE1 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 1 {name=p121 lab=nmax}
-C {lab_pin.sym} 1000 30 0 1 {name=p122 lab=rshape1}
+C {lab_pin.sym} 1000 -30 0 1 {name=p125 lab=nmax}
+C {lab_pin.sym} 1000 30 0 1 {name=p126 lab=rshape1}
 C {sg13g2_pr/rppd.sym} 1000 140 0 0 {name=RSHAPE2 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 110 0 1 {name=p123 lab=rshape1}
-C {lab_pin.sym} 1000 170 0 1 {name=p124 lab=rshape2}
+C {lab_pin.sym} 1000 110 0 1 {name=p127 lab=rshape1}
+C {lab_pin.sym} 1000 170 0 1 {name=p128 lab=rshape2}
 C {sg13g2_pr/rppd.sym} 1000 280 0 0 {name=RSHAPE3 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 250 0 1 {name=p125 lab=rshape2}
-C {lab_pin.sym} 1000 310 0 1 {name=p126 lab=rshape3}
+C {lab_pin.sym} 1000 250 0 1 {name=p129 lab=rshape2}
+C {lab_pin.sym} 1000 310 0 1 {name=p130 lab=rshape3}
 C {sg13g2_pr/rppd.sym} 1000 420 0 0 {name=RSHAPE4 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 390 0 1 {name=p127 lab=rshape3}
-C {lab_pin.sym} 1000 450 0 1 {name=p128 lab=rshape4}
+C {lab_pin.sym} 1000 390 0 1 {name=p131 lab=rshape3}
+C {lab_pin.sym} 1000 450 0 1 {name=p132 lab=rshape4}
 C {sg13g2_pr/rppd.sym} 1000 560 0 0 {name=RSHAPE5 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 530 0 1 {name=p129 lab=rshape4}
-C {lab_pin.sym} 1000 590 0 1 {name=p130 lab=rshape5}
+C {lab_pin.sym} 1000 530 0 1 {name=p133 lab=rshape4}
+C {lab_pin.sym} 1000 590 0 1 {name=p134 lab=rshape5}
 C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=RSHAPE6 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 670 0 1 {name=p131 lab=rshape5}
-C {lab_pin.sym} 1000 730 0 1 {name=p132 lab=rshape6}
+C {lab_pin.sym} 1000 670 0 1 {name=p135 lab=rshape5}
+C {lab_pin.sym} 1000 730 0 1 {name=p136 lab=rshape6}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RSHAPE7 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -30 0 1 {name=p133 lab=rshape6}
-C {lab_pin.sym} 1100 30 0 1 {name=p134 lab=rshape7}
+C {lab_pin.sym} 1100 -30 0 1 {name=p137 lab=rshape6}
+C {lab_pin.sym} 1100 30 0 1 {name=p138 lab=rshape7}
 C {sg13g2_pr/rppd.sym} 1100 140 0 0 {name=RSHAPE8 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 110 0 1 {name=p135 lab=rshape7}
-C {lab_pin.sym} 1100 170 0 1 {name=p136 lab=rshape8}
+C {lab_pin.sym} 1100 110 0 1 {name=p139 lab=rshape7}
+C {lab_pin.sym} 1100 170 0 1 {name=p140 lab=rshape8}
 C {sg13g2_pr/rppd.sym} 1100 280 0 0 {name=RSHAPE9 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 250 0 1 {name=p137 lab=rshape8}
-C {lab_pin.sym} 1100 310 0 1 {name=p138 lab=rshape9}
+C {lab_pin.sym} 1100 250 0 1 {name=p141 lab=rshape8}
+C {lab_pin.sym} 1100 310 0 1 {name=p142 lab=rshape9}
 C {sg13g2_pr/rppd.sym} 1100 420 0 0 {name=RSHAPE10 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 390 0 1 {name=p139 lab=rshape9}
-C {lab_pin.sym} 1100 450 0 1 {name=p140 lab=rshape10}
+C {lab_pin.sym} 1100 390 0 1 {name=p143 lab=rshape9}
+C {lab_pin.sym} 1100 450 0 1 {name=p144 lab=rshape10}
 C {sg13g2_pr/rppd.sym} 1100 560 0 0 {name=RSHAPE11 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 530 0 1 {name=p141 lab=rshape10}
-C {lab_pin.sym} 1100 590 0 1 {name=p142 lab=rshape11}
+C {lab_pin.sym} 1100 530 0 1 {name=p145 lab=rshape10}
+C {lab_pin.sym} 1100 590 0 1 {name=p146 lab=rshape11}
 C {sg13g2_pr/rppd.sym} 1100 700 0 0 {name=RSHAPE12 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 670 0 1 {name=p143 lab=rshape11}
-C {lab_pin.sym} 1100 730 0 1 {name=p144 lab=rshape12}
+C {lab_pin.sym} 1100 670 0 1 {name=p147 lab=rshape11}
+C {lab_pin.sym} 1100 730 0 1 {name=p148 lab=rshape12}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSHAPE13 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=p145 lab=rshape12}
-C {lab_pin.sym} 1200 30 0 1 {name=p146 lab=rshape13}
+C {lab_pin.sym} 1200 -30 0 1 {name=p149 lab=rshape12}
+C {lab_pin.sym} 1200 30 0 1 {name=p150 lab=rshape13}
 C {sg13g2_pr/rppd.sym} 1200 140 0 0 {name=RSHAPE14 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 110 0 1 {name=p147 lab=rshape13}
-C {lab_pin.sym} 1200 170 0 1 {name=p148 lab=rshape14}
+C {lab_pin.sym} 1200 110 0 1 {name=p151 lab=rshape13}
+C {lab_pin.sym} 1200 170 0 1 {name=p152 lab=rshape14}
 C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=RSHAPE15 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 250 0 1 {name=p149 lab=rshape14}
-C {lab_pin.sym} 1200 310 0 1 {name=p150 lab=rshape15}
+C {lab_pin.sym} 1200 250 0 1 {name=p153 lab=rshape14}
+C {lab_pin.sym} 1200 310 0 1 {name=p154 lab=rshape15}
 C {sg13g2_pr/rppd.sym} 1200 420 0 0 {name=RSHAPE16 w=0.5e-6 l=263.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 390 0 1 {name=p151 lab=rshape15}
-C {lab_pin.sym} 1200 450 0 1 {name=p152 lab=gnd}
+C {lab_pin.sym} 1200 390 0 1 {name=p155 lab=rshape15}
+C {lab_pin.sym} 1200 450 0 1 {name=p156 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MMIN1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=p153 lab=sum}
-C {lab_pin.sym} 1380 0 0 0 {name=p154 lab=nb}
-C {lab_pin.sym} 1420 30 0 1 {name=p155 lab=gnd}
-C {lab_pin.sym} 1420 0 0 1 {name=p156 lab=gnd}
+C {lab_pin.sym} 1420 -30 0 1 {name=p157 lab=sum}
+C {lab_pin.sym} 1380 0 0 0 {name=p158 lab=nb}
+C {lab_pin.sym} 1420 30 0 1 {name=p159 lab=gnd}
+C {lab_pin.sym} 1420 0 0 1 {name=p160 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MMIN2 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=p157 lab=sum}
-C {lab_pin.sym} 1380 200 0 0 {name=p158 lab=nb}
-C {lab_pin.sym} 1420 230 0 1 {name=p159 lab=gnd}
-C {lab_pin.sym} 1420 200 0 1 {name=p160 lab=gnd}
+C {lab_pin.sym} 1420 170 0 1 {name=p161 lab=sum}
+C {lab_pin.sym} 1380 200 0 0 {name=p162 lab=nb}
+C {lab_pin.sym} 1420 230 0 1 {name=p163 lab=gnd}
+C {lab_pin.sym} 1420 200 0 1 {name=p164 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MMIN3 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=p165 lab=sum}
+C {lab_pin.sym} 1480 200 0 0 {name=p166 lab=nb}
+C {lab_pin.sym} 1520 230 0 1 {name=p167 lab=gnd}
+C {lab_pin.sym} 1520 200 0 1 {name=p168 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MBUF1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=p161 lab=ibuf}
-C {lab_pin.sym} 1380 400 0 0 {name=p162 lab=nb}
-C {lab_pin.sym} 1420 430 0 1 {name=p163 lab=gnd}
-C {lab_pin.sym} 1420 400 0 1 {name=p164 lab=gnd}
+C {lab_pin.sym} 1420 370 0 1 {name=p169 lab=ibuf}
+C {lab_pin.sym} 1380 400 0 0 {name=p170 lab=nb}
+C {lab_pin.sym} 1420 430 0 1 {name=p171 lab=gnd}
+C {lab_pin.sym} 1420 400 0 1 {name=p172 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MBUF2 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 1 {name=p165 lab=ibuf}
-C {lab_pin.sym} 1380 600 0 0 {name=p166 lab=nb}
-C {lab_pin.sym} 1420 630 0 1 {name=p167 lab=gnd}
-C {lab_pin.sym} 1420 600 0 1 {name=p168 lab=gnd}
+C {lab_pin.sym} 1420 570 0 1 {name=p173 lab=ibuf}
+C {lab_pin.sym} 1380 600 0 0 {name=p174 lab=nb}
+C {lab_pin.sym} 1420 630 0 1 {name=p175 lab=gnd}
+C {lab_pin.sym} 1420 600 0 1 {name=p176 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MADA1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=p169 lab=isns}
-C {lab_pin.sym} 1580 0 0 0 {name=p170 lab=isns}
-C {lab_pin.sym} 1620 30 0 1 {name=p171 lab=gnd}
-C {lab_pin.sym} 1620 0 0 1 {name=p172 lab=gnd}
+C {lab_pin.sym} 1620 -30 0 1 {name=p177 lab=isns}
+C {lab_pin.sym} 1580 0 0 0 {name=p178 lab=isns}
+C {lab_pin.sym} 1620 30 0 1 {name=p179 lab=gnd}
+C {lab_pin.sym} 1620 0 0 1 {name=p180 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MADA2 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=p173 lab=sum}
-C {lab_pin.sym} 1580 200 0 0 {name=p174 lab=isf}
-C {lab_pin.sym} 1620 230 0 1 {name=p175 lab=gnd}
-C {lab_pin.sym} 1620 200 0 1 {name=p176 lab=gnd}
+C {lab_pin.sym} 1620 170 0 1 {name=p181 lab=sum}
+C {lab_pin.sym} 1580 200 0 0 {name=p182 lab=isf}
+C {lab_pin.sym} 1620 230 0 1 {name=p183 lab=gnd}
+C {lab_pin.sym} 1620 200 0 1 {name=p184 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MZS l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=p177 lab=zc}
-C {lab_pin.sym} 1580 400 0 0 {name=p178 lab=isns}
-C {lab_pin.sym} 1620 430 0 1 {name=p179 lab=gnd}
-C {lab_pin.sym} 1620 400 0 1 {name=p180 lab=gnd}
+C {lab_pin.sym} 1620 370 0 1 {name=p185 lab=zc}
+C {lab_pin.sym} 1580 400 0 0 {name=p186 lab=isns}
+C {lab_pin.sym} 1620 430 0 1 {name=p187 lab=gnd}
+C {lab_pin.sym} 1620 400 0 1 {name=p188 lab=gnd}
 C {sg13g2_pr/rhigh.sym} 1700 640 0 0 {name=RF w=0.5e-6 l=677e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 610 0 1 {name=p181 lab=isns}
-C {lab_pin.sym} 1700 670 0 1 {name=p182 lab=isf}
+C {lab_pin.sym} 1700 610 0 1 {name=p189 lab=isns}
+C {lab_pin.sym} 1700 670 0 1 {name=p190 lab=isf}
 C {sg13g2_pr/cap_cmim.sym} 1700 1040 0 0 {name=CF model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 1 {name=p183 lab=isf}
-C {lab_pin.sym} 1700 1070 0 1 {name=p184 lab=gnd}
+C {lab_pin.sym} 1700 1010 0 1 {name=p191 lab=isf}
+C {lab_pin.sym} 1700 1070 0 1 {name=p192 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2800 40 0 0 {name=CDYN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 10 0 1 {name=p185 lab=vg}
-C {lab_pin.sym} 2800 70 0 1 {name=p186 lab=dq}
+C {lab_pin.sym} 2800 10 0 1 {name=p193 lab=vg}
+C {lab_pin.sym} 2800 70 0 1 {name=p194 lab=dq}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 400 0 0 {name=MDS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 370 0 1 {name=p187 lab=vin}
-C {lab_pin.sym} 2780 400 0 0 {name=p188 lab=dq}
-C {lab_pin.sym} 2820 430 0 1 {name=p189 lab=dq}
-C {lab_pin.sym} 2820 400 0 1 {name=p190 lab=vin}
+C {lab_pin.sym} 2820 370 0 1 {name=p195 lab=vin}
+C {lab_pin.sym} 2780 400 0 0 {name=p196 lab=dq}
+C {lab_pin.sym} 2820 430 0 1 {name=p197 lab=dq}
+C {lab_pin.sym} 2820 400 0 1 {name=p198 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MDQ l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 1 {name=p191 lab=dq}
-C {lab_pin.sym} 2780 600 0 0 {name=p192 lab=nb}
-C {lab_pin.sym} 2820 630 0 1 {name=p193 lab=gnd}
-C {lab_pin.sym} 2820 600 0 1 {name=p194 lab=gnd}
+C {lab_pin.sym} 2820 570 0 1 {name=p199 lab=dq}
+C {lab_pin.sym} 2780 600 0 0 {name=p200 lab=nb}
+C {lab_pin.sym} 2820 630 0 1 {name=p201 lab=gnd}
+C {lab_pin.sym} 2820 600 0 1 {name=p202 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MDC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=p195 lab=vin}
-C {lab_pin.sym} 2980 0 0 0 {name=p196 lab=dq}
-C {lab_pin.sym} 3020 30 0 1 {name=p197 lab=dy}
-C {lab_pin.sym} 3020 0 0 1 {name=p198 lab=vin}
+C {lab_pin.sym} 3020 -30 0 1 {name=p203 lab=vin}
+C {lab_pin.sym} 2980 0 0 0 {name=p204 lab=dq}
+C {lab_pin.sym} 3020 30 0 1 {name=p205 lab=dy}
+C {lab_pin.sym} 3020 0 0 1 {name=p206 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MDK l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 1 {name=p199 lab=dy}
-C {lab_pin.sym} 2980 200 0 0 {name=p200 lab=nb}
-C {lab_pin.sym} 3020 230 0 1 {name=p201 lab=gnd}
-C {lab_pin.sym} 3020 200 0 1 {name=p202 lab=gnd}
+C {lab_pin.sym} 3020 170 0 1 {name=p207 lab=dy}
+C {lab_pin.sym} 2980 200 0 0 {name=p208 lab=nb}
+C {lab_pin.sym} 3020 230 0 1 {name=p209 lab=gnd}
+C {lab_pin.sym} 3020 200 0 1 {name=p210 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 400 0 0 {name=MDE l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 370 0 1 {name=p203 lab=dy}
-C {lab_pin.sym} 2980 400 0 0 {name=p204 lab=dy}
-C {lab_pin.sym} 3020 430 0 1 {name=p205 lab=gnd}
-C {lab_pin.sym} 3020 400 0 1 {name=p206 lab=gnd}
+C {lab_pin.sym} 3020 370 0 1 {name=p211 lab=dy}
+C {lab_pin.sym} 2980 400 0 0 {name=p212 lab=dy}
+C {lab_pin.sym} 3020 430 0 1 {name=p213 lab=gnd}
+C {lab_pin.sym} 3020 400 0 1 {name=p214 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=MDM l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 1 {name=p207 lab=sum}
-C {lab_pin.sym} 2980 600 0 0 {name=p208 lab=dy}
-C {lab_pin.sym} 3020 630 0 1 {name=p209 lab=gnd}
-C {lab_pin.sym} 3020 600 0 1 {name=p210 lab=gnd}
+C {lab_pin.sym} 3020 570 0 1 {name=p215 lab=sum}
+C {lab_pin.sym} 2980 600 0 0 {name=p216 lab=dy}
+C {lab_pin.sym} 3020 630 0 1 {name=p217 lab=gnd}
+C {lab_pin.sym} 3020 600 0 1 {name=p218 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MSUM1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=p211 lab=vin}
-C {lab_pin.sym} 1780 0 0 0 {name=p212 lab=sum}
-C {lab_pin.sym} 1820 30 0 1 {name=p213 lab=sum}
-C {lab_pin.sym} 1820 0 0 1 {name=p214 lab=vin}
+C {lab_pin.sym} 1820 -30 0 1 {name=p219 lab=vin}
+C {lab_pin.sym} 1780 0 0 0 {name=p220 lab=sum}
+C {lab_pin.sym} 1820 30 0 1 {name=p221 lab=sum}
+C {lab_pin.sym} 1820 0 0 1 {name=p222 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MSUM2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=p215 lab=vin}
-C {lab_pin.sym} 1780 200 0 0 {name=p216 lab=sum}
-C {lab_pin.sym} 1820 230 0 1 {name=p217 lab=sum}
-C {lab_pin.sym} 1820 200 0 1 {name=p218 lab=vin}
+C {lab_pin.sym} 1820 170 0 1 {name=p223 lab=vin}
+C {lab_pin.sym} 1780 200 0 0 {name=p224 lab=sum}
+C {lab_pin.sym} 1820 230 0 1 {name=p225 lab=sum}
+C {lab_pin.sym} 1820 200 0 1 {name=p226 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=MSUM3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=p219 lab=vin}
-C {lab_pin.sym} 1780 400 0 0 {name=p220 lab=sum}
-C {lab_pin.sym} 1820 430 0 1 {name=p221 lab=sum}
-C {lab_pin.sym} 1820 400 0 1 {name=p222 lab=vin}
+C {lab_pin.sym} 1820 370 0 1 {name=p227 lab=vin}
+C {lab_pin.sym} 1780 400 0 0 {name=p228 lab=sum}
+C {lab_pin.sym} 1820 430 0 1 {name=p229 lab=sum}
+C {lab_pin.sym} 1820 400 0 1 {name=p230 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MSUM4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 1 {name=p223 lab=vin}
-C {lab_pin.sym} 1780 600 0 0 {name=p224 lab=sum}
-C {lab_pin.sym} 1820 630 0 1 {name=p225 lab=sum}
-C {lab_pin.sym} 1820 600 0 1 {name=p226 lab=vin}
+C {lab_pin.sym} 1820 570 0 1 {name=p231 lab=vin}
+C {lab_pin.sym} 1780 600 0 0 {name=p232 lab=sum}
+C {lab_pin.sym} 1820 630 0 1 {name=p233 lab=sum}
+C {lab_pin.sym} 1820 600 0 1 {name=p234 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MHYB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=p227 lab=vin}
-C {lab_pin.sym} 1980 0 0 0 {name=p228 lab=sum}
-C {lab_pin.sym} 2020 30 0 1 {name=p229 lab=chain}
-C {lab_pin.sym} 2020 0 0 1 {name=p230 lab=vin}
+C {lab_pin.sym} 2020 -30 0 1 {name=p235 lab=vin}
+C {lab_pin.sym} 1980 0 0 0 {name=p236 lab=sum}
+C {lab_pin.sym} 2020 30 0 1 {name=p237 lab=chain}
+C {lab_pin.sym} 2020 0 0 1 {name=p238 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MHYB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=p231 lab=vin}
-C {lab_pin.sym} 1980 200 0 0 {name=p232 lab=sum}
-C {lab_pin.sym} 2020 230 0 1 {name=p233 lab=chain}
-C {lab_pin.sym} 2020 200 0 1 {name=p234 lab=vin}
+C {lab_pin.sym} 2020 170 0 1 {name=p239 lab=vin}
+C {lab_pin.sym} 1980 200 0 0 {name=p240 lab=sum}
+C {lab_pin.sym} 2020 230 0 1 {name=p241 lab=chain}
+C {lab_pin.sym} 2020 200 0 1 {name=p242 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MCH l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=p235 lab=chain}
-C {lab_pin.sym} 2180 0 0 0 {name=p236 lab=chain}
-C {lab_pin.sym} 2220 30 0 1 {name=p237 lab=csrc}
-C {lab_pin.sym} 2220 0 0 1 {name=p238 lab=gnd}
+C {lab_pin.sym} 2220 -30 0 1 {name=p243 lab=chain}
+C {lab_pin.sym} 2180 0 0 0 {name=p244 lab=chain}
+C {lab_pin.sym} 2220 30 0 1 {name=p245 lab=csrc}
+C {lab_pin.sym} 2220 0 0 1 {name=p246 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MTAIL1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=p239 lab=tail}
-C {lab_pin.sym} 2180 200 0 0 {name=p240 lab=chain}
-C {lab_pin.sym} 2220 230 0 1 {name=p241 lab=tsrc}
-C {lab_pin.sym} 2220 200 0 1 {name=p242 lab=gnd}
+C {lab_pin.sym} 2220 170 0 1 {name=p247 lab=tail}
+C {lab_pin.sym} 2180 200 0 0 {name=p248 lab=chain}
+C {lab_pin.sym} 2220 230 0 1 {name=p249 lab=tsrc}
+C {lab_pin.sym} 2220 200 0 1 {name=p250 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MTAIL2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 1 {name=p243 lab=tail}
-C {lab_pin.sym} 2180 400 0 0 {name=p244 lab=chain}
-C {lab_pin.sym} 2220 430 0 1 {name=p245 lab=tsrc}
-C {lab_pin.sym} 2220 400 0 1 {name=p246 lab=gnd}
+C {lab_pin.sym} 2220 370 0 1 {name=p251 lab=tail}
+C {lab_pin.sym} 2180 400 0 0 {name=p252 lab=chain}
+C {lab_pin.sym} 2220 430 0 1 {name=p253 lab=tsrc}
+C {lab_pin.sym} 2220 400 0 1 {name=p254 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MCL1 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=p247 lab=csrc}
-C {lab_pin.sym} 2380 0 0 0 {name=p248 lab=nmax}
-C {lab_pin.sym} 2420 30 0 1 {name=p249 lab=gnd}
-C {lab_pin.sym} 2420 0 0 1 {name=p250 lab=gnd}
+C {lab_pin.sym} 2420 -30 0 1 {name=p255 lab=csrc}
+C {lab_pin.sym} 2380 0 0 0 {name=p256 lab=nmax}
+C {lab_pin.sym} 2420 30 0 1 {name=p257 lab=gnd}
+C {lab_pin.sym} 2420 0 0 1 {name=p258 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MCL2 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 1 {name=p251 lab=csrc}
-C {lab_pin.sym} 2380 200 0 0 {name=p252 lab=nmax}
-C {lab_pin.sym} 2420 230 0 1 {name=p253 lab=gnd}
-C {lab_pin.sym} 2420 200 0 1 {name=p254 lab=gnd}
+C {lab_pin.sym} 2420 170 0 1 {name=p259 lab=csrc}
+C {lab_pin.sym} 2380 200 0 0 {name=p260 lab=nmax}
+C {lab_pin.sym} 2420 230 0 1 {name=p261 lab=gnd}
+C {lab_pin.sym} 2420 200 0 1 {name=p262 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MCL3 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=p255 lab=csrc}
-C {lab_pin.sym} 2380 400 0 0 {name=p256 lab=nmax}
-C {lab_pin.sym} 2420 430 0 1 {name=p257 lab=gnd}
-C {lab_pin.sym} 2420 400 0 1 {name=p258 lab=gnd}
+C {lab_pin.sym} 2420 370 0 1 {name=p263 lab=csrc}
+C {lab_pin.sym} 2380 400 0 0 {name=p264 lab=nmax}
+C {lab_pin.sym} 2420 430 0 1 {name=p265 lab=gnd}
+C {lab_pin.sym} 2420 400 0 1 {name=p266 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=MCL4 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=p259 lab=csrc}
-C {lab_pin.sym} 2380 600 0 0 {name=p260 lab=nmax}
-C {lab_pin.sym} 2420 630 0 1 {name=p261 lab=gnd}
-C {lab_pin.sym} 2420 600 0 1 {name=p262 lab=gnd}
+C {lab_pin.sym} 2420 570 0 1 {name=p267 lab=csrc}
+C {lab_pin.sym} 2380 600 0 0 {name=p268 lab=nmax}
+C {lab_pin.sym} 2420 630 0 1 {name=p269 lab=gnd}
+C {lab_pin.sym} 2420 600 0 1 {name=p270 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MCLT1 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=p263 lab=tsrc}
-C {lab_pin.sym} 2580 0 0 0 {name=p264 lab=nmax}
-C {lab_pin.sym} 2620 30 0 1 {name=p265 lab=gnd}
-C {lab_pin.sym} 2620 0 0 1 {name=p266 lab=gnd}
+C {lab_pin.sym} 2620 -30 0 1 {name=p271 lab=tsrc}
+C {lab_pin.sym} 2580 0 0 0 {name=p272 lab=nmax}
+C {lab_pin.sym} 2620 30 0 1 {name=p273 lab=gnd}
+C {lab_pin.sym} 2620 0 0 1 {name=p274 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 200 0 0 {name=MCLT2 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=p267 lab=tsrc}
-C {lab_pin.sym} 2580 200 0 0 {name=p268 lab=nmax}
-C {lab_pin.sym} 2620 230 0 1 {name=p269 lab=gnd}
-C {lab_pin.sym} 2620 200 0 1 {name=p270 lab=gnd}
+C {lab_pin.sym} 2620 170 0 1 {name=p275 lab=tsrc}
+C {lab_pin.sym} 2580 200 0 0 {name=p276 lab=nmax}
+C {lab_pin.sym} 2620 230 0 1 {name=p277 lab=gnd}
+C {lab_pin.sym} 2620 200 0 1 {name=p278 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 400 0 0 {name=MCLT3 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 1 {name=p271 lab=tsrc}
-C {lab_pin.sym} 2580 400 0 0 {name=p272 lab=nmax}
-C {lab_pin.sym} 2620 430 0 1 {name=p273 lab=gnd}
-C {lab_pin.sym} 2620 400 0 1 {name=p274 lab=gnd}
+C {lab_pin.sym} 2620 370 0 1 {name=p279 lab=tsrc}
+C {lab_pin.sym} 2580 400 0 0 {name=p280 lab=nmax}
+C {lab_pin.sym} 2620 430 0 1 {name=p281 lab=gnd}
+C {lab_pin.sym} 2620 400 0 1 {name=p282 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 600 0 0 {name=MCLT4 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 1 {name=p275 lab=tsrc}
-C {lab_pin.sym} 2580 600 0 0 {name=p276 lab=nmax}
-C {lab_pin.sym} 2620 630 0 1 {name=p277 lab=gnd}
-C {lab_pin.sym} 2620 600 0 1 {name=p278 lab=gnd}
+C {lab_pin.sym} 2620 570 0 1 {name=p283 lab=tsrc}
+C {lab_pin.sym} 2580 600 0 0 {name=p284 lab=nmax}
+C {lab_pin.sym} 2620 630 0 1 {name=p285 lab=gnd}
+C {lab_pin.sym} 2620 600 0 1 {name=p286 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 800 0 0 {name=MCLT5 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 1 {name=p279 lab=tsrc}
-C {lab_pin.sym} 2580 800 0 0 {name=p280 lab=nmax}
-C {lab_pin.sym} 2620 830 0 1 {name=p281 lab=gnd}
-C {lab_pin.sym} 2620 800 0 1 {name=p282 lab=gnd}
+C {lab_pin.sym} 2620 770 0 1 {name=p287 lab=tsrc}
+C {lab_pin.sym} 2580 800 0 0 {name=p288 lab=nmax}
+C {lab_pin.sym} 2620 830 0 1 {name=p289 lab=gnd}
+C {lab_pin.sym} 2620 800 0 1 {name=p290 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1000 0 0 {name=MCLT6 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 1 {name=p283 lab=tsrc}
-C {lab_pin.sym} 2580 1000 0 0 {name=p284 lab=nmax}
-C {lab_pin.sym} 2620 1030 0 1 {name=p285 lab=gnd}
-C {lab_pin.sym} 2620 1000 0 1 {name=p286 lab=gnd}
+C {lab_pin.sym} 2620 970 0 1 {name=p291 lab=tsrc}
+C {lab_pin.sym} 2580 1000 0 0 {name=p292 lab=nmax}
+C {lab_pin.sym} 2620 1030 0 1 {name=p293 lab=gnd}
+C {lab_pin.sym} 2620 1000 0 1 {name=p294 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1200 0 0 {name=MCLT7 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 1 {name=p287 lab=tsrc}
-C {lab_pin.sym} 2580 1200 0 0 {name=p288 lab=nmax}
-C {lab_pin.sym} 2620 1230 0 1 {name=p289 lab=gnd}
-C {lab_pin.sym} 2620 1200 0 1 {name=p290 lab=gnd}
+C {lab_pin.sym} 2620 1170 0 1 {name=p295 lab=tsrc}
+C {lab_pin.sym} 2580 1200 0 0 {name=p296 lab=nmax}
+C {lab_pin.sym} 2620 1230 0 1 {name=p297 lab=gnd}
+C {lab_pin.sym} 2620 1200 0 1 {name=p298 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1400 0 0 {name=MCLT8 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1370 0 1 {name=p291 lab=tsrc}
-C {lab_pin.sym} 2580 1400 0 0 {name=p292 lab=nmax}
-C {lab_pin.sym} 2620 1430 0 1 {name=p293 lab=gnd}
-C {lab_pin.sym} 2620 1400 0 1 {name=p294 lab=gnd}
+C {lab_pin.sym} 2620 1370 0 1 {name=p299 lab=tsrc}
+C {lab_pin.sym} 2580 1400 0 0 {name=p300 lab=nmax}
+C {lab_pin.sym} 2620 1430 0 1 {name=p301 lab=gnd}
+C {lab_pin.sym} 2620 1400 0 1 {name=p302 lab=gnd}

@@ -33,75 +33,77 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Row | Limit | Unit | At tt | Worst | Where | Kind |
 |---|---|---|---|---|---|---|
 | Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | - | no judged value | signoff/pending | binding |
-| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | no judged value | signoff/pending | stretch |
-| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | no judged value | signoff/pending | stretch |
-| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 46.33 | 55.89 | ss_hot | binding |
-| Output at 2.8 V input and 50 mA | at least 2.45 | V | - | no judged value | signoff/pending | binding |
-| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 31.55 | 31.55 | tt | binding |
-| Enable to output within 2% of final, 1 mA load | at most 100 | us | 57.93 | 75.09 | ss_cold | binding |
-| Peak input current after enable, 1 mA load | at most 80 | mA | 59.83 | 67.13 | ff_cold | binding |
+| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | 2.297e+05 | ss_cold iload=0.05 sample 4 | stretch |
+| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | 3.118e+05 | ff_cold iload=0.05 sample 8 | stretch |
+| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 45.43 | 52.49 | ss_hot | binding |
+| Output at 2.8 V input and 50 mA | at least 2.45 | V | 2.493 | 2.492 | ss_cold iload=0.05 vdd=2.8 | binding |
+| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 32.82 | 32.82 | tt | binding |
+| Enable to output within 2% of final, 1 mA load | at most 100 | us | 57.91 | 75.06 | ss_cold | binding |
+| Peak input current after enable, 1 mA load | at most 80 | mA | 59.82 | 67.13 | ff_cold | binding |
 | Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | no judged value | signoff/pending | binding |
-| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 54.8 | 41.04 | ss_hot iload=0.05 | stretch |
+| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 54.96 | 41.08 | ss_hot iload=0.05 | stretch |
 | Input current with enable low, 105 C | at most 1 | uA | 0.2888 | 1.049 | ff_cold temp=105 | stretch |
 | Output voltage at 10 mA, typical corner | at least 2.475, at most 2.525 | V | 2.495 | 2.495 | tt iload=0.01 | binding |
-| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | - | no judged value | signoff/pending | binding |
-| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | - | no judged value | signoff/pending | binding |
+| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | 2.497, 2.495, 2.494 | 2.492 | ss_cold iload=0.05 | binding |
+| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 1.114, 2.389, 2.136 | 4.395 | ff_cold iload=0.01 | binding |
 | Model's undershoot against the transistors', 1 to 50 mA step | at most 15 | % | - | no judged value | signoff/pending | binding |
 | Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.494 | 2.492 | ss_cold | binding |
 | En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
-| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 60.36 | 68.33 | ff_cold | binding |
-| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | - | no judged value | signoff/pending | binding |
-| Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | - | no judged value | signoff/pending | binding |
-| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | - | no judged value | signoff/pending | binding |
-| Bias reference and I_B up after en_i rises | at most 5 | us | 1.577 | 3.007 | ss_cold | binding |
+| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 60.37 | 68.33 | ff_cold | binding |
+| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 16.19 | 19.21 | ff_cold | binding |
+| Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | 80.17, 79.03, 77.95, 77.89 | 76.27 | ff_hot iload=0.005 | binding |
+| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.63, 80.03, 80.03 | 54.86 | ff_hot iload=0 | binding |
+| Bias reference and I_B up after en_i rises | at most 5 | us | 1.703 | 4.18 | ss_cold | binding |
 | Ring after a 1 us load kick of 10% of iload, peak to peak in the last third over the first | at most 0.5 | - | - | no judged value | signoff/pending | binding |
 | Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | - | no judged value | signoff/pending | binding |
-| Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 116.1 | 119.5 | ff_cold | binding |
-| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 79.64 | 72.87 | ss_cold | binding |
-| Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | - | no judged value | signoff/pending | binding |
+| Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 105.4 | 106.9 | ff_cold | binding |
+| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.38 | 79.93 | ss_cold | binding |
+| Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 5.334, 6.934, 6.65 | 9.225 | ff_cold iload=0.01 | binding |
 
 Source: schematic simulation, last signoff run. Worst is over every corner, load and mismatch sample that the row names.
 
 | Bench | Condition | Figures at tt |
 |---|---|---|
-| buffer | iload=0.0001 | overshoot_pct 1.112, armed_overshoot_pct 5.333 |
-| buffer | iload=0.01 | overshoot_pct 2.389, armed_overshoot_pct 6.935 |
-| buffer | iload=0.05 | overshoot_pct 2.136, armed_overshoot_pct 6.651 |
+| buffer | iload=0.0001 | overshoot_pct 1.114, armed_overshoot_pct 5.334 |
+| buffer | iload=0.01 | overshoot_pct 2.389, armed_overshoot_pct 6.934 |
+| buffer | iload=0.05 | overshoot_pct 2.136, armed_overshoot_pct 6.65 |
 | dc | iload=0.0001 | vout_v 2.497, vout_mv 2497 |
 | dc | iload=0.01 | vout_v 2.495, vout_mv 2495 |
 | dc | iload=0.05 | vout_v 2.494, vout_mv 2494 |
-| dc | iload=0.05 vdd 2.8 | no figure (see its log) |
-| enable | - | settle_us 57.93, inrush_ma 59.83, vout_end_v 2.496, vea_ring_mv 0.126 |
+| dc | iload=0.05 vdd 2.8 | vout_v 2.493, vout_mv 2493 |
+| enable | - | settle_us 57.91, inrush_ma 59.82, vout_end_v 2.496, vea_ring_mv 0.0714 |
 | enable_50ma | - | settle_us 109.2, inrush_ma 69.35, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_glitch | - | settle_us 51.56, inrush_ma 64.64, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_reen | - | settle_us 11.33, inrush_ma 16.79, vout_end_v 2.496, vea_ring_mv 0.001222 |
-| enable_vinramp | - | settle_us 65.46, inrush_ma 60.36, vout_end_v 2.496, vea_ring_mv 0.1015 |
-| hold | iload=0 | ring_decay 0.000287, zc_edges 0, zc_pp_mv 0.2803 |
-| hold | iload=0.0003 | ring_decay 2.476e-07, zc_edges 0, zc_pp_mv 0.3693 |
-| hold | iload=0.001 | ring_decay 1.242e-07, zc_edges 0, zc_pp_mv 0.6703 |
-| hold | iload=0.003 | ring_decay 6.012e-08, zc_edges 0, zc_pp_mv 1.164 |
-| hold | iload=0.01 | ring_decay 0, zc_edges 0, zc_pp_mv 2.522 |
-| hold | iload=0.025 | no figure (see its log) |
-| hold | iload=0.05 | ring_decay 0, zc_edges 0, zc_pp_mv 5.201 |
-| iq | - | iq_ua 31.55 |
-| loop | iload=0 | pm_deg 63.47, ugb_hz 2022, gm_db 27.64, peak_db -0.1052 |
-| loop | iload=0.0001 | pm_deg 78.39, ugb_hz 9832, gm_db 27.76, peak_db -0.04828 |
-| loop | iload=0.0003 | pm_deg 78.9, ugb_hz 1.816e+04, gm_db 26.81, peak_db -0.01861 |
-| loop | iload=0.001 | pm_deg 77.62, ugb_hz 3.134e+04, gm_db 23.05, peak_db -0.0781 |
-| loop | iload=0.003 | pm_deg 76.86, ugb_hz 5.453e+04, gm_db 21.41, peak_db -0.06593 |
-| loop | iload=0.005 | pm_deg 77.23, ugb_hz 7.596e+04, gm_db 20.55, peak_db -0.08629 |
-| loop | iload=0.01 | pm_deg 77.41, ugb_hz 1.305e+05, gm_db 18.94, peak_db -0.08408 |
-| loop | iload=0.015 | pm_deg 80.04, ugb_hz 1.652e+05, gm_db 28.52, peak_db -0.03953 |
-| loop | iload=0.025 | pm_deg 80.05, ugb_hz 2.084e+05, gm_db 25.68, peak_db -0.02317 |
-| loop | iload=0.05 | pm_deg 79.6, ugb_hz 2.897e+05, gm_db 22.78, peak_db -0.0624 |
-| psr | iload=0.05 | psr_10k_db 54.8 |
-| shb | - | imin_ua 1.01, imax_ua 3.992, knee_ma 13.5, start_us 1.577 |
+| enable_glitch | - | settle_us 51.58, inrush_ma 64.72, vout_end_v 2.494, vea_ring_mv 0 |
+| enable_reen | - | settle_us 11.14, inrush_ma 16.19, vout_end_v 2.496, vea_ring_mv 0.001272 |
+| enable_vinramp | - | settle_us 65.44, inrush_ma 60.37, vout_end_v 2.496, vea_ring_mv 0.05551 |
+| hold | iload=0 | ring_decay 3.497e-05, zc_edges 0, zc_pp_mv 0.3292 |
+| hold | iload=0.0003 | ring_decay 3.985e-07, zc_edges 0, zc_pp_mv 0.4553 |
+| hold | iload=0.001 | ring_decay 1.026e-07, zc_edges 0, zc_pp_mv 0.8095 |
+| hold | iload=0.003 | ring_decay 0, zc_edges 0, zc_pp_mv 1.329 |
+| hold | iload=0.01 | ring_decay 0, zc_edges 0, zc_pp_mv 2.661 |
+| hold | iload=0.025 | ring_decay 0, zc_edges 0, zc_pp_mv 3.811 |
+| hold | iload=0.05 | ring_decay 0, zc_edges 0, zc_pp_mv 5.204 |
+| iq | - | iq_ua 32.82 |
+| loop | iload=0 | pm_deg 68.63, ugb_hz 2427, gm_db 26.16, peak_db -0.1197 |
+| loop | iload=0.0001 | pm_deg 80.2, ugb_hz 1.245e+04, gm_db 26.2, peak_db -0.09825 |
+| loop | iload=0.0003 | pm_deg 80.17, ugb_hz 2.315e+04, gm_db 26.32, peak_db -0.01072 |
+| loop | iload=0.001 | pm_deg 79.03, ugb_hz 3.915e+04, gm_db 25.43, peak_db -0.04592 |
+| loop | iload=0.003 | pm_deg 77.95, ugb_hz 6.439e+04, gm_db 22.76, peak_db -0.02271 |
+| loop | iload=0.005 | pm_deg 77.89, ugb_hz 8.672e+04, gm_db 21.2, peak_db -0.03653 |
+| loop | iload=0.01 | pm_deg 77.28, ugb_hz 1.433e+05, gm_db 19.63, peak_db -0.07485 |
+| loop | iload=0.015 | pm_deg 80.03, ugb_hz 1.652e+05, gm_db 27.88, peak_db -0.03896 |
+| loop | iload=0.025 | pm_deg 80.03, ugb_hz 2.084e+05, gm_db 25.94, peak_db -0.02291 |
+| loop | iload=0.05 | pm_deg 79.56, ugb_hz 2.896e+05, gm_db 23.28, peak_db -0.065 |
+| psr | iload=0.05 | psr_10k_db 54.96 |
+| shb | - | imin_ua 1.514, imax_ua 3.992, knee_ma 11, start_us 1.703 |
 | shutdown | temp 105 | ishdn_ua 0.2888 |
-| step | - | undershoot_mv 46.33, overshoot_mv 42.39, vea_ring_mv 0.05185, tail_peak_pct 116.1, tail_dip_pct 79.64 |
+| step | - | undershoot_mv 45.43, overshoot_mv 38.41, vea_ring_mv 0.059, tail_peak_pct 105.4, tail_dip_pct 85.38 |
 
 <!-- end of results -->
 
-Every figure above comes from schematic simulation of the xschem leaf cells with the kit's device
+The tables above come from the whole `signoff run signoff/vesper-rail.toml` of this revision on
+2026-12-24: 27.3 minutes on 8 cores, verdict SIGNOFF OPEN, with 4 of its runs without a value (listed in
+signoff/pending). Every figure above comes from schematic simulation of the xschem leaf cells with the kit's device
 models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the kit's device
 subcircuits. Nothing is extracted yet, and the Python model is not built yet. Rows that are not met, and
 parts of the specification that are not built, are listed with their reasons in signoff/pending.
@@ -111,7 +113,7 @@ parts of the specification that are not built, are listed with their reasons in 
 | Block | What it does |
 |---|---|
 | vr_ea | NMOS pair (fb on the diode side) with a PMOS mirror in weak inversion |
-| vr_shb | self-biased PTAT/R reference with start-up, I_min 1 uA, I_ada = I_load/5000 from one pass unit through a 270 kHz filter, a one-way I_dyn from 1 pF on vg that passes only the falling-gate current above a 0.125 uA threshold, the I_max clamp (4 uA at tt, shaped against temperature), a quarter of I_ada into zc, and 1 uA for the buffer |
+| vr_shb | self-biased PTAT/R reference with start-up, I_min 1.5 uA at tt (1.07 uA at ss_cold), I_ada = I_load/5000 from one pass unit through a 270 kHz filter, a one-way I_dyn from 1 pF on vg that passes only the falling-gate current above a 0.125 uA threshold, the I_max clamp (4 uA at tt, shaped against temperature, its gate line held by 8 pF and lifted on the enable edge by 2.7 pF), a quarter of I_ada into zc, and 1 uA for the buffer |
 | vr_comp | R_Z of 0.33 MOhm rppd facing vea, C_Z 20 pF returned to vin, then 5.7 MOhm rhigh shunted by M_Z, a PMOS at vin whose gate is its replica's (zc), so R_Z falls smoothly from about 6 MOhm at no load to 0.36 MOhm at 50 mA |
 | vr_buf | super source follower with a coupled class-AB push, pull-down capped while ss is high and released over a few microseconds |
 | vr_pass | 5000 units of 4/0.45 um, one unit for isns, eight for isl |
@@ -120,8 +122,8 @@ parts of the specification that are not built, are listed with their reasons in 
 
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
-gain. At tt the loop bench gave 63 to 80 degrees and at least 20 dB of gain margin from no load to 50 mA
-(`signoff sim` of bench loop, schematic). vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py
+gain. At tt the loop bench gave 68.6 to 80.2 degrees and at least 19.6 dB of gain margin from no load to 50 mA
+(the whole signoff run above, schematic). vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py
 scripts beside them, so edit the script rather than the schematic.
 
 ## Pins
@@ -146,7 +148,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make sim` | netlists the schematics and runs the load step and the DC bench at the typical corner |
 | `make check` | what CI runs: netlists, `signoff run` on each configuration in signoff/, the open items, and the measurement tests |
 
-`make netlist` alone writes the leaf netlists to build/netlist from the xschem schematics.
+`make netlist` alone writes the leaf netlists to build/netlist from the xschem schematics. Two targets
+run outside CI: `make crossing` runs each block's shortest bench at the crossing corners of
+benches/crossing.toml (doc/crossing.md), and `make enable-mismatch` runs the enable benches with 30
+mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figure (doc/enable_mismatch.md).
 
 ## Files
 
@@ -154,7 +159,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| benches/ | ngspice testbenches and measure.py, which reads their results |
+| benches/ | ngspice testbenches; start.inc, the start-up pass from which each bench that starts in regulation takes its operating point by Newton; measure.py, which reads their results; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
-| tests/ | tests of measure.py, with their cases |
-| doc/ | design review table, design failures, plots |
+| tests/ | tests of measure.py and start.inc, with their cases; tests/faults/ holds the planted faults |
+| doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

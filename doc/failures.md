@@ -162,13 +162,99 @@ so R_Z falls smoothly with load (about 1.5 MOhm at 1 mA and 0.47 MOhm at 10 mA a
 follows I_dyn. The zc comparator and its switching are gone. The supply rejection at 10 kHz and 50 mA went
 from 22.1 to 54.8 dB at tt.
 
-## Open: operating points
+## Operating points: a start-up pass, then Newton from its end state
 
-The benches that start in regulation (loop, dc, psr, step, iq, hold and two start-up cases) need ngspice
-to find the operating point of the whole regulator with its latch, timers and self-biased reference. The
-partial node sets are gone, the transient fallback now stops at an odd multiple of its ramp (420 us with
-20 us), and measure.py refuses a run whose operating point came from that fallback. vr_en gives its idle
-comparator tails, mirror diodes and gate stack nodes a keeper to ground or vin while run or ss is low. A
-survey without rshunt on the first-cut regulator at five corners and six loads found 6 of 30 runs without an
-operating point both before and after the keepers (different runs). The runs that still fail are listed
-in signoff/pending.
+Cause. Newton, gmin stepping and source stepping each failed on the whole regulator at some corners and
+samples (56 runs of the whole signoff run of b1461f9 had no value). Traced on the run dc at tt, 2.8 V and
+50 mA: the direct Newton iteration goes to NaN at vin at once; dynamic gmin stepping stalls at a fold near
+gmin = 1.05e-7 S; true gmin stepping and source stepping then fail, and the transient fallback that
+follows a failed source stepping starts from NaN and stops with "timestep too small". The kit's resistor
+model (r3_cmc, through OSDI) warns of V(i,c) above 9.9e9 V on such iterates. With every rppd and rhigh
+replaced by an ideal resistor of the same value (a scratch copy, not the product), gmin stepping
+converges on that run, and so does a transient from rest.
+
+Fix. Every deck that starts in regulation includes benches/start.inc at the head of its control section.
+It first starts the regulator from rest: a transient with every node at 0 V, vsupply ramped from 0 in
+20 us and any pulsed source of the deck held at rest, for 420 us (1 ms below 0.5 mA, 5 ms at no load,
+where the soft start's 30 mV overshoot drains through the divider's 15 uA and the loop settles after about
+3.5 ms at ss_cold). It writes every node's end voltage as a complete .nodeset and runs the deck again,
+and the second pass takes its operating point by Newton from that guess with the node sets released.
+On the run above, the second pass converges by Newton alone to 2.49316 V. measure.py still refuses a run
+whose log shows the transient fallback. In the whole signoff run of the working tree with the 420 us pass
+for every load (before the longer passes at light load and the held pulses), 11 of 356 runs had no value:
+8 because the start-up pass itself stopped with "timestep too small" at vin (NaN), 3 because the second
+pass needed the fallback at 0 or 0.1 mA.
+
+The start-up transient can itself end in NaN: about 1 run in 30 at 10 and 50 mA. The failures come at
+fast internal edges (chain falling out of clamp mode at 79 us on dc at tt, sample 27), their time moves
+with any change to the circuit or the options, and making any one group of resistors ideal removes a
+given failure. In the bench of vr_shb alone, RF (the rhigh that feeds MADA2's gate through the adaptive
+filter) gives all 18452 r3_cmc warnings of a run that fails; with RF ideal there are none and it passes,
+and with MADA2's gate back on isns there are 3. A 1e10 Ohm shunt from isf to ground or vin removes them,
+one across RF does not. ngspice's `.options` lines take the first value of an option that is given twice,
+so trials that appended a second rshunt or method to the decks' options line changed nothing; those runs
+are not counted above.
+
+The whole signoff run of the working tree with the light-load lengths and the held pulses (21.8 min,
+8 cores) left 6 runs without a value, every one a start-up pass that stopped with "timestep too small" at
+vin: dc at 10 mA (tt samples 27 and 28, ff_cold samples 5 and 25) and loop at 50 mA (tt sample 6, ff_cold
+sample 2); every other row was met except tail_peak and tail_dip. So start.inc now checks that its
+transient reached its stop time and, where it did not, runs the pass once more with its largest step
+held to 200 ns. Rerun by hand from their run folders, all six then took their operating point by Newton
+(dc: 2.48866, 2.50402, 2.49387 and 2.49701 V; loop at tt sample 6: 79.75 degrees, 292.6 kHz). A pass
+that fails twice still leaves NaN node sets, which ngspice refuses, so such a run fails with no value.
+
+Still open (signoff/pending). signoff voids a run whose log holds an ngspice error, and the first try's
+"timestep too small" stays in the log, so the retry gives the deck its figures but not signoff. The whole
+signoff run of the design with CNMAX, CKMAX and MMIN3 (below) left 4 runs without a value: loop at
+ff_cold 0.1 mA, dc at ff_cold 10 mA samples 12 and 28, hold at ff_cold 3 mA. Holding every first pass's
+largest step to 200 ns (a whole run, 20.5 min) left 6 other runs without a value; on the 30 dc samples at
+ff_cold 10 mA, method=trap in the first pass failed 1 of 23 against 2 of 30 with gear. No setting tried
+removes the failures; they move.
+
+## Pair tail's peak and dip through the load step, attempt 2
+
+Attempt 1 (the one-way dynamic branch with 1 pF C_dyn) left tail_peak at 113 to 119.5% and tail_dip at
+72.9% at ss_cold. Attempt 2, both parts rejected and reverted:
+- tail_peak. The overrun is MCLT's own current, not the charging of tsrc: when chain crosses into clamp
+  mode in about 0.2 us, tsrc and csrc leave triode and the clamp gates' charge lifts nmax by 11 mV
+  (ss_cold, step at 21.6 us), which is 15% more current in moderate inversion. 1 pF from chain to ground
+  (CCH) stretched the crossing to about 1 us and removed the 2 MHz ripple on vg and vea during the edge;
+  tail_peak fell to 107.4 to 108.7% (ss_cold, tt, ff_hot), but the undershoot rose from 46.3 to 51.8 mV
+  at tt and from 52.7 to 55.1 mV at ss_cold, because the tail now reaches I_max later. The undershoot
+  row is binding, so CCH is out.
+- tail_dip. After the 50 to 1 mA edge the pass is almost off for about 40 us, I_ada falls to nothing and
+  the tail falls to its I_min share: 0.711 uA against 0.971 uA settled at 1 mA (ss_cold). MADA2 at 0.8 of
+  the sense diode gave 77.3% at ss_cold, but with it the step bench's start-up transient ended in NaN at
+  4 of 5 corners and the vr_shb bench at tt, so it could not be judged, and it is out until the NaN above
+  is understood.
+
+## Pair tail's peak and dip through the load step, attempt 3
+
+Both rows met in the spot runs below (signoff sim of bench step, one run a corner, schematic).
+- tail_peak. The kick lands on nmax, so nmax gets its own capacitor to ground: CNMAX, a cap_cmim of
+  73 by 73 um (8 pF) beside the clamp gates' 2 pF or so. 4 pF gave 107.9 to 111.9% (ff_cold over);
+  8 pF gave 106.96% at ss_cold, 107.35% at tt, 108.64% at ff_cold and 107.29% at ff_hot, and the
+  undershoot moved by under 0.5 mV (tt 46.3 to 47.1 mV, ss_cold 52.7 to 52.8 mV). The charge that
+  nmax now needs at enable slowed the bias start at ss_cold past the shb bench's window (I_B still
+  rising 6 us after en_i, row shb_start at most 5 us): CKMAX, 2.7 pF from en_i to nmax, lifts nmax
+  near its level on the enable edge, and shb_start is then 4.18 us at ss_cold (3.0 us before) and 1.47
+  to 2.39 us at the other corners; the bias overshoots its settled level by about 40% at ss_cold for
+  about 1 us while nmax settles.
+- tail_dip. MADA2 at 0.8 of the sense diode, judged this time with the start-up pass, gave 77.1% at
+  ss_cold but moved the undershoot at ss_hot from 55.9 to 59.2 mV against the 60 mV row, and the
+  vr_shb bench at tt then stopped at its first time point (timestep too small), so it is out. The dip
+  is the I_min share of the tail, and I_min is PTAT: 0.71 uA at ss_cold. A third core unit (MMIN3) makes
+  I_min 1.5 uA at tt and 1.07 uA at ss_cold, and the dip is 79.9% at ss_cold, with the undershoot at
+  52.1 mV there, iq 32.8 uA at tt (row at most 40) and the phase margin at ff_hot no load 54.9 degrees
+  (49.1 before). The architecture's budget of 1 uA for I_min holds now at the cold corner, not at tt;
+  the clamp takes over at 11 mA at tt (13.5 mA before).
+
+## A start-up latch that does not re-arm, unseen by the enable benches
+
+A planted slip for the logic of vr_en (tests/faults is the place for it) wired por where en_ib belongs on
+GLB, so the latch is armed at power-on only and a re-enable finds the soft start released. The bench
+enable_reen at tt gave 23.9 mA of inrush (12 to 17 mA without the slip) against the row's 80 mA, and the
+other enable benches start from a latch armed by power-on, so no row catches it. From 2.43 V the loop
+recovers the last 70 mV without the limit's help. The fault stays pending (fault_logic) until a bench
+re-enables from a discharged output, where the missing limit shows.
