@@ -144,8 +144,8 @@ reading the revised plan.
    * - T7
      - Eight binding rows had no judged value: a partial node set and the fallback's supply ramp.
      - serious
-     - No partial node sets: each deck first starts the regulator from rest (benches/start.inc), writes a complete node set from that state and takes its operating point by Newton in a second pass; the fallback's stop is 420 us with a 20 us ramp, a run whose operating point came from the fallback is refused, keepers on vr_en's idle nodes.
-     - every row judged in every run of the whole signoff run (runs that still fail are listed in signoff/pending); tests/test_start.py
+     - No partial node sets: each deck first starts the regulator from rest by backward Euler (benches/start.inc), writes a complete node set from that state and takes its operating point by Newton in a second pass; the fallback's stop is 420 us with a 20 us ramp, a run whose operating point came from the fallback is refused, keepers on vr_en's idle nodes.
+     - every row judged in every run of the whole signoff run of 2026-12-25 (no run without a value); tests/test_start.py
    * - T8
      - Quiescent current 31.6 uA, with 17.7 uA in the bias block at 50 mA.
      - moderate

@@ -32,7 +32,7 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 
 | Row | Limit | Unit | At tt | Worst | Where | Kind |
 |---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | - | no judged value | signoff/pending | binding |
+| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | 80.2, 77.28, 79.56 | 74.41 | ff_hot iload=0.0001 | binding |
 | Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | 2.297e+05 | ss_cold iload=0.05 sample 4 | stretch |
 | Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | 3.118e+05 | ff_cold iload=0.05 sample 8 | stretch |
 | Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 45.43 | 52.49 | ss_hot | binding |
@@ -40,7 +40,7 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Quiescent current from VIN at no load, typical corner | at most 40 | uA | 32.82 | 32.82 | tt | binding |
 | Enable to output within 2% of final, 1 mA load | at most 100 | us | 57.91 | 75.06 | ss_cold | binding |
 | Peak input current after enable, 1 mA load | at most 80 | mA | 59.82 | 67.13 | ff_cold | binding |
-| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | no judged value | signoff/pending | binding |
+| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | 6.085 | ff_cold iload=0.01, sigma of 30 samples | binding |
 | Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 54.96 | 41.08 | ss_hot iload=0.05 | stretch |
 | Input current with enable low, 105 C | at most 1 | uA | 0.2888 | 1.049 | ff_cold temp=105 | stretch |
 | Output voltage at 10 mA, typical corner | at least 2.475, at most 2.525 | V | 2.495 | 2.495 | tt iload=0.01 | binding |
@@ -54,8 +54,8 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | 80.17, 79.03, 77.95, 77.89 | 76.27 | ff_hot iload=0.005 | binding |
 | Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.63, 80.03, 80.03 | 54.86 | ff_hot iload=0 | binding |
 | Bias reference and I_B up after en_i rises | at most 5 | us | 1.703 | 4.18 | ss_cold | binding |
-| Ring after a 1 us load kick of 10% of iload, peak to peak in the last third over the first | at most 0.5 | - | - | no judged value | signoff/pending | binding |
-| Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | - | no judged value | signoff/pending | binding |
+| Ring after a 1 us load kick of 10% of iload, peak to peak in the last third over the first | at most 0.5 | - | 3.497e-05, 1.992e-07, 1.026e-07, 0, 0, 0, 0 | 0.0007654 | ss_hot iload=0 | binding |
+| Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | 26.16, 26.2, 26.32, 25.43, 22.76, 21.2, 19.63, 27.88, 25.94, 23.28 | 15.33 | ff_hot iload=0.015 | binding |
 | Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 105.4 | 106.9 | ff_cold | binding |
 | Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.38 | 79.93 | ss_cold | binding |
 | Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 5.334, 6.934, 6.65 | 9.225 | ff_cold iload=0.01 | binding |
@@ -77,7 +77,7 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 | enable_reen | - | settle_us 11.14, inrush_ma 16.19, vout_end_v 2.496, vea_ring_mv 0.001272 |
 | enable_vinramp | - | settle_us 65.44, inrush_ma 60.37, vout_end_v 2.496, vea_ring_mv 0.05551 |
 | hold | iload=0 | ring_decay 3.497e-05, zc_edges 0, zc_pp_mv 0.3292 |
-| hold | iload=0.0003 | ring_decay 3.985e-07, zc_edges 0, zc_pp_mv 0.4553 |
+| hold | iload=0.0003 | ring_decay 1.992e-07, zc_edges 0, zc_pp_mv 0.4553 |
 | hold | iload=0.001 | ring_decay 1.026e-07, zc_edges 0, zc_pp_mv 0.8095 |
 | hold | iload=0.003 | ring_decay 0, zc_edges 0, zc_pp_mv 1.329 |
 | hold | iload=0.01 | ring_decay 0, zc_edges 0, zc_pp_mv 2.661 |
@@ -102,8 +102,9 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 <!-- end of results -->
 
 The tables above come from the whole `signoff run signoff/vesper-rail.toml` of this revision on
-2026-12-24: 27.3 minutes on 8 cores, verdict SIGNOFF OPEN, with 4 of its runs without a value (listed in
-signoff/pending). Every figure above comes from schematic simulation of the xschem leaf cells with the kit's device
+2026-12-25: 60.6 minutes on 8 cores (36.6 for the rows, 24.1 for the planted fault), verdict SIGNOFF
+OPEN, with every run of every row giving a value; only model_undershoot, whose bench is not built, is open
+(signoff/pending). Every figure above comes from schematic simulation of the xschem leaf cells with the kit's device
 models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the kit's device
 subcircuits. Nothing is extracted yet, and the Python model is not built yet. Rows that are not met, and
 parts of the specification that are not built, are listed with their reasons in signoff/pending.
@@ -159,7 +160,7 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| benches/ | ngspice testbenches; start.inc, the start-up pass from which each bench that starts in regulation takes its operating point by Newton; measure.py, which reads their results; crossing.toml, the crossing corners |
+| benches/ | ngspice testbenches; start.inc, the start-up pass (backward Euler, from rest) from which each bench that starts from a DC operating point takes it by Newton; measure.py, which reads their results; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
 | tests/ | tests of measure.py and start.inc, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

@@ -22,8 +22,13 @@ figures meets the rows enable_inrush and reenable_inrush (at most 80 mA) and ena
 Runs without a value, listed in signoff/pending as enable_mismatch:
 - enable at ss_cold, samples 3, 7, 13, 24 and 30: ngspice found no DC operating point of the disabled
   regulator and took the transient fallback's end state, which measure.py refuses. This bench starts
-  disabled, so it does not use the start-up pass of benches/start.inc.
+  disabled, and in that revision it did not use the start-up pass of benches/start.inc.
 - enable at ss_cold, sample 25: the enable transient itself stopped at 91.5 us with "timestep too small"
   at vin, the same failure as the start-up passes' below.
 - enable_reen at ss_cold, samples 22 and 24: the start-up pass ended in NaN at vin (timestep too
   small), the failure of doc/failures.md under "Operating points".
+
+Since this run, the enable bench takes its disabled state's operating point from the start-up pass of
+benches/start.inc with en held low, and every start-up pass integrates by backward Euler (doc/failures.md,
+"Operating points"). `make enable-mismatch` has not been run again on that revision, so the table above
+is the previous revision's, and signoff/pending keeps enable_mismatch.

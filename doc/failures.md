@@ -204,13 +204,41 @@ held to 200 ns. Rerun by hand from their run folders, all six then took their op
 (dc: 2.48866, 2.50402, 2.49387 and 2.49701 V; loop at tt sample 6: 79.75 degrees, 292.6 kHz). A pass
 that fails twice still leaves NaN node sets, which ngspice refuses, so such a run fails with no value.
 
-Still open (signoff/pending). signoff voids a run whose log holds an ngspice error, and the first try's
-"timestep too small" stays in the log, so the retry gives the deck its figures but not signoff. The whole
-signoff run of the design with CNMAX, CKMAX and MMIN3 (below) left 4 runs without a value: loop at
-ff_cold 0.1 mA, dc at ff_cold 10 mA samples 12 and 28, hold at ff_cold 3 mA. Holding every first pass's
-largest step to 200 ns (a whole run, 20.5 min) left 6 other runs without a value; on the 30 dc samples at
-ff_cold 10 mA, method=trap in the first pass failed 1 of 23 against 2 of 30 with gear. No setting tried
-removes the failures; they move.
+Then (commit 09dd136) signoff voided 4 runs, because it voids a run whose log holds an ngspice error
+and the first try's "timestep too small" stays in the log: loop at ff_cold 0.1 mA, dc at ff_cold 10 mA
+samples 12 and 28, hold at ff_cold 3 mA. Holding every first pass's largest step to 200 ns (a whole run,
+20.5 min) left 6 other runs without a value; on the 30 dc samples at ff_cold 10 mA, method=trap in the
+first pass failed 1 of 23 against 2 of 30 with gear.
+
+Cause, as far as it was traced. The resistors are not it. The start-up pass of the loop bench at ff_cold
+and 0.1 mA was run alone (scratch copies, stopped at 100 us with a 20 us largest step) with 32 supply ramps
+from 20 to 28 us. With the kit's models 3 of 32 stopped with NaN at vin; with every rppd and rhigh an ideal
+resistor of the same value, also 3 of 32; with only the two rhigh ideal, 6 of 32; with only R_Z's rhigh or
+only RF ideal, 4 and 1 of 32. ngspice's debug output names vin as the NaN node at every cut of the step,
+down to 1e-19 s, so a device evaluation returns NaN and no shorter step recovers. Other settings of the
+same pass, on the same 32 ramps:
+- pass at 27 C: 1 of 32; rshunt 1e9: 7 of 32; 27 C with rshunt 1e9: 3 of 32; KLU in place of Sparse: 5
+  of 32; itl4=40: 3 of 32, failing at the same times as the default, so more iterations do not help.
+- backward Euler (maxord=1): 0 of 32. Backward Euler with trtol=50, which lets the step grow again:
+  3 of 21.
+The failures come at ordinary points of the start-up (the supply still ramping, 2.6 to 25.6 us, or the
+loop settling, 63 to 69 us), with every saved node moving smoothly up to the last accepted point. What
+in the second-order gear step leads a device to NaN was not found.
+
+Fix. The start-up pass now integrates by backward Euler at the decks' truncation tolerance (option
+maxord=1), and puts maxord back to 2 before the second pass, since ngspice carries an option set in
+the control section over to the next circuit. The loop bench at ff_cold 0.1 mA then gives 79.6 degrees
+and 22.9 dB (signoff sim, schematic). The enable and enable_50ma benches, which start with en low, now
+take the disabled state's operating point the same way, with en held low in the pass. The whole signoff
+run of this revision (2026-12-25, 8 cores) then gave a value in every run of every row, and the planted
+fault adaptive_filter_bypassed was judged and caught (its loop run at ff_hot 15 mA: -119.9 degrees,
+-2.5 dB).
+
+Cost, still open (signoff/pending, ci_time). A backward Euler pass takes about 5 times the steps of the
+gear pass (5400 against 1030 accepted points over the first 100 us of the case above). The rows took 36.6
+min of the whole run (25 before), and the planted fault 24.1 min, of which its loop run at ff_hot 15 mA
+took 18.4 min: the faulted loop oscillates, and backward Euler follows the oscillation through the whole
+420 us pass in short steps. The whole run took 60.6 min, against the specification's aim of 30.
 
 ## Pair tail's peak and dip through the load step, attempt 2
 
