@@ -236,9 +236,10 @@ fault adaptive_filter_bypassed was judged and caught (its loop run at ff_hot 15 
 
 Cost, still open (signoff/pending, ci_time). A backward Euler pass takes about 5 times the steps of the
 gear pass (5400 against 1030 accepted points over the first 100 us of the case above). The rows took 36.6
-min of the whole run (25 before), and the planted fault 24.1 min, of which its loop run at ff_hot 15 mA
-took 18.4 min: the faulted loop oscillates, and backward Euler follows the oscillation through the whole
-420 us pass in short steps. The whole run took 60.6 min, against the specification's aim of 30.
+min of the whole run, and the planted fault 24.1 min, of which its loop run at ff_hot 15 mA took 18.4
+min: the faulted loop oscillates, and a copy of its pass run alone advanced about 1 us of simulated time
+a second over the 420 us pass. The whole run took 60.6 min, against the specification's aim of 30; the
+whole run of 09dd136, with gear passes and the fault left unjudged, took 27.3 min.
 
 ## Pair tail's peak and dip through the load step, attempt 2
 
