@@ -167,6 +167,22 @@ def settle_time(time, value, start, band):
     return max(time[last + 1] - start, 0.0)
 
 
+def settle_in_band(time, value, start, low, high):
+    """Time after start from which value stays between low and high to the end of the run."""
+    if not low <= value[-1] <= high:
+        raise MeasureError(f"the run ends at {value[-1]:.4g}, outside {low:g} to {high:g}")
+    tail = value[time >= time[-1] - 0.1 * (time[-1] - start)]
+    if tail.max() - tail.min() > 0.125 * (high - low):
+        raise MeasureError("the signal is still moving at the end of the window")
+    outside = np.nonzero((value < low) | (value > high))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    edge = low if value[last] < low else high
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return max(time[last] + share * (time[last + 1] - time[last]) - start, 0.0)
+
+
 def window(time, value, start, stop):
     chosen = (time >= start) & (time <= stop)
     if np.count_nonzero(chosen) < 2:
@@ -230,6 +246,16 @@ def ring_decay(time, value, start, stop):
     return last / first
 
 
+def late_ring(time, value, start, stop):
+    """Peak-to-peak of value in the last third of start..stop, less a quadratic fit of its drift there."""
+    times, values = window(time, value, stop - (stop - start) / 3, stop)
+    if times.size < 8:
+        raise MeasureError(f"only {times.size} samples in the last third of {start:g} to {stop:g} s")
+    scaled = (times - times[0]) / (times[-1] - times[0])
+    residual = values - np.polyval(np.polyfit(scaled, values, 2), scaled)
+    return residual.max() - residual.min()
+
+
 def crossing_count(time, value, threshold, start):
     """Times value passes threshold from start on."""
     _, values = window(time, value, start, time[-1])
@@ -240,6 +266,12 @@ def crossing_count(time, value, threshold, start):
 # benches
 
 REGULATION = (2.4, 2.6)
+
+# 2.5 V within 2%
+SETTLED = (2.45, 2.55)
+
+# The divider and its bleed alone draw 15 uA at 2.5 V.
+LEAST_SUPPLY = 10e-6
 
 
 def check_vout(vout, where):
@@ -280,7 +312,10 @@ def bench_loop(folder):
     frequency = column(run1, "frequency")
     if not np.allclose(frequency, column(run2, "frequency")):
         raise MeasureError("the two injections were run at different frequencies")
-    gain = tian_loop_gain(column(run1, "v(vea)"), column(run1, "v(bufin)"), column(run2, "i(vprobe)"))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = tian_loop_gain(column(run1, "v(vea)"), column(run1, "v(bufin)"), column(run2, "i(vprobe)"))
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("the probe's voltages or current are zero somewhere, so the loop gain is not finite")
     margin, bandwidth = phase_margin(frequency, gain)
     gain_db, peak_db = gain_margin(frequency, gain)
     return {"pm_deg": margin, "ugb_hz": bandwidth, "gm_db": gain_db, "peak_db": peak_db}
@@ -291,9 +326,14 @@ def bench_psr(folder):
     check_regulation(folder)
     table = read_table(folder / "psr.txt")
     frequency = column(table, "frequency")
-    ratio = np.abs(column(table, "v(vout)")) / np.abs(column(table, "v(vin)"))
+    drive, output = np.abs(column(table, "v(vin)")), np.abs(column(table, "v(vout)"))
     if not frequency[0] <= 1e4 <= frequency[-1]:
         raise MeasureError("the sweep does not reach 10 kHz")
+    if drive.min() <= 0:
+        raise MeasureError("vin carries no AC drive")
+    if output.min() <= 0:
+        raise MeasureError("vout has no AC response at all")
+    ratio = output / drive
     gain = np.interp(4.0, np.log10(frequency), np.log10(ratio))
     return {"psr_10k_db": -20 * gain}
 
@@ -312,6 +352,13 @@ def bench_step(folder):
     heavy = level(time, tail, fall - settle, fall)
     if light <= 0 or heavy <= 0:
         raise MeasureError(f"settled tail currents {light:.3g} and {heavy:.3g} A are not positive")
+    if heavy <= light:
+        raise MeasureError(f"the tail settles at {heavy:.3g} A at 50 mA, not above its {light:.3g} A at 1 mA")
+
+    # The ESR alone moves vout by 0.49 mV on each 49 mA edge, so a smaller excursion means the step
+    # never reached the output.
+    if min(under, over) < 0.25e-3:
+        raise MeasureError(f"vout moves only {1e3 * under:.3g} mV down and {1e3 * over:.3g} mV up on the load edges")
     _, during = window(time, tail, rise, time[-1])
     return {
         "undershoot_mv": 1e3 * under,
@@ -323,20 +370,41 @@ def bench_step(folder):
 
 
 def bench_enable(folder):
-    """Start-up figures. A deck that starts in regulation names its table enable_released.txt."""
+    """Start-up figures. A deck that starts in regulation names its table enable_released.txt.
+
+    Settling is judged against 2.5 V within 2%, not against the run's own end. An output that is not
+    inside that band at the end raises rather than printing a stand-in time, because only the enable
+    bench has a row on settle_us, and a stand-in would pass any row whose limit lies above it.
+    """
     check_operating_point(folder)
     tables = [path for path in (folder / "enable.txt", folder / "enable_released.txt") if path.is_file()]
     if len(tables) != 1:
         raise MeasureError(f"{folder}: expected exactly one of enable.txt and enable_released.txt")
     table = read_table(tables[0])
     time, vout, vea = column(table, "time"), column(table, "v(vout)"), column(table, "vea")
+    supply = -column(table, "i(vsupply)")
+    edge = last_rising_edge(time, column(table, "v(en)"), 0.6)
+
+    # start state: regulating for a released deck, below the band otherwise
     if tables[0].name == "enable_released.txt":
         check_vout(vout[0], "the first sample")
-    supply = column(table, "i(vsupply)")
-    edge = last_rising_edge(time, column(table, "v(en)"), 0.6)
+    else:
+        at_edge = np.interp(edge, time, vout)
+        if at_edge >= SETTLED[0]:
+            raise MeasureError(f"vout is already {at_edge:.4g} V at the enable edge")
+
+    # supply alive at the end
+    drawn = level(time, supply, time[-1] - 10e-6, time[-1])
+    if drawn < LEAST_SUPPLY:
+        raise MeasureError(f"the supply delivers {drawn:.3g} A at the end, under the {LEAST_SUPPLY:g} A of the divider")
+
+    try:
+        settle = settle_in_band(time, vout, edge, *SETTLED)
+    except MeasureError as error:
+        raise MeasureError(f"vout does not settle within 2% of 2.5 V: {error}") from None
     return {
-        "settle_us": 1e6 * settle_time(time, vout, edge, 0.02),
-        "inrush_ma": 1e3 * (-supply).max(),
+        "settle_us": 1e6 * settle,
+        "inrush_ma": 1e3 * supply.max(),
         "vout_end_v": vout[-1],
         "vea_ring_mv": 1e3 * peak_to_peak(time, vea, time[-1] - 10e-6, time[-1]),
     }
@@ -351,13 +419,21 @@ def supply_current(table):
 def bench_iq(folder):
     check_operating_point(folder)
     table = read_table(folder / "iq.txt")
-    check_vout(column(table, "v(vout)")[0], "the first sample")
-    return {"iq_ua": 1e6 * supply_current(table)}
+    vout = column(table, "v(vout)")
+    check_vout(vout.min(), "the run")
+    check_vout(vout.max(), "the run")
+    current = supply_current(table)
+    if current < LEAST_SUPPLY:
+        raise MeasureError(f"the supply delivers {current:.3g} A, under the {LEAST_SUPPLY:g} A of the divider")
+    return {"iq_ua": 1e6 * current}
 
 
 def bench_ishdn(folder):
     check_operating_point(folder)
-    return {"ishdn_ua": 1e6 * supply_current(read_table(folder / "ishdn.txt"))}
+    current = supply_current(read_table(folder / "ishdn.txt"))
+    if current <= 0:
+        raise MeasureError(f"the supply delivers {current:.3g} A with en low: a dead table or a swapped sign")
+    return {"ishdn_ua": 1e6 * current}
 
 
 def bench_dc(folder):
@@ -369,53 +445,96 @@ def bench_dc(folder):
         vout = float(path.read_text().split()[0])
     except (IndexError, ValueError):
         raise MeasureError(f"{path}: unreadable output voltage") from None
+    if not math.isfinite(vout) or vout < 1.0:
+        raise MeasureError(f"{path}: vout at {vout:.4g} V, so the regulator is not running")
     return {"vout_v": vout, "vout_mv": 1e3 * vout}
 
 
-def read_kick(folder):
-    """Start, end and size of the hold bench's load pulse, and the supply, as the deck wrote them."""
+def read_kicks(folder, least=1e-3):
+    """The hold bench's load, supply and kicks as the deck wrote them.
+
+    Each kick line gives its start and end at half height and its current, positive when drawn from
+    vout. Every kick must be at least least, and at 0 to 1 mA the deck must both draw and drive.
+    """
     path = folder / "hold_kick.txt"
     if not path.is_file():
         raise MeasureError(f"{path}: the deck wrote no kick")
-    fields = {}
+    fields, kicks = {}, []
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) != 2:
-            raise MeasureError(f"{path}: unreadable line {line!r}")
         try:
-            fields[words[0]] = float(words[1])
+            numbers = [float(word) for word in words[1:]]
         except ValueError:
             raise MeasureError(f"{path}: unreadable line {line!r}") from None
-    missing = {"start", "end", "current", "vdd"} - set(fields)
+        if words and words[0] == "kick" and len(numbers) == 3:
+            kicks.append(dict(zip(("start", "end", "current"), numbers)))
+        elif words and words[0] in ("iload", "vdd") and len(numbers) == 1:
+            fields[words[0]] = numbers[0]
+        else:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+    missing = {"iload", "vdd"} - set(fields)
     if missing:
         raise MeasureError(f"{path}: no {', '.join(sorted(missing))}")
+    if not kicks:
+        raise MeasureError(f"{path}: no kick")
+
+    # kicks in order, each large enough
+    for before, after in zip(kicks, kicks[1:]):
+        if after["start"] <= before["end"]:
+            raise MeasureError(f"{path}: the kicks overlap or are out of order")
+    for kick in kicks:
+        if not kick["start"] < kick["end"]:
+            raise MeasureError(f"{path}: a kick ends before it starts")
+        if abs(kick["current"]) < least:
+            raise MeasureError(f"{path}: a kick of {kick['current']:.3g} A, under {least:g} A")
+    if fields["iload"] <= 1e-3 and not (any(kick["current"] > 0 for kick in kicks) and any(kick["current"] < 0 for kick in kicks)):
+        raise MeasureError(f"{path}: at {fields['iload']:g} A the kicks must both draw from vout and drive into it")
+    fields["kicks"] = kicks
     return fields
 
 
 def bench_hold(folder, output_capacitance=1e-6, visible=0.2):
-    """Decay of the ring after the kick. The kick must move vout by at least a share visible of the
-    step that its charge alone would give on the output capacitor."""
+    """Ring after each kick, over the window up to the next kick or the end of the run.
+
+    ring_decay is the larger of vout's and vg's peak-to-peak in the window's last third over its first,
+    and ring_late_mv is vout's peak-to-peak in the last third with the slow drift taken out, so a ring
+    that neither grows nor decays is caught by its size. Each kick must move vout its own way by at
+    least a share visible of the step that its charge alone would give on the output capacitor.
+    """
     check_operating_point(folder)
-    kick = read_kick(folder)
+    setup = read_kicks(folder)
+    kicks = setup["kicks"]
     table = read_table(folder / "hold.txt")
-    time, vout = column(table, "time"), column(table, "v(vout)")
+    time, vout, vg = column(table, "time"), column(table, "v(vout)"), column(table, "vg")
     check_vout(vout[0], "the first sample")
-    if time[-1] <= kick["end"]:
-        raise MeasureError("the run ends before the kick does")
+    if time[-1] <= kicks[-1]["end"]:
+        raise MeasureError("the run ends before the last kick does")
 
-    # response in the first third against the kick's charge
-    third = (time[-1] - kick["end"]) / 3
-    moved = peak_to_peak(time, vout, kick["start"], kick["end"] + third)
-    expected = kick["current"] * (kick["end"] - kick["start"]) / output_capacitance
-    if moved < visible * expected:
-        raise MeasureError(f"the kick moved vout by {moved:.3g} V, under {visible:g} of its {expected:.3g} V")
+    # End each window one kick's width before the next kick's half height, clear of its edge.
+    decays, late = [], []
+    stops = [kick["start"] - (kick["end"] - kick["start"]) for kick in kicks[1:]] + [time[-1]]
+    for kick, stop in zip(kicks, stops):
+        # response against the kick's charge, in its own direction
+        third = (stop - kick["end"]) / 3
+        before = np.interp(kick["start"], time, vout)
+        _, response = window(time, vout, kick["start"], kick["end"] + third)
+        sign = 1 if kick["current"] > 0 else -1
+        moved = before - response.min() if sign > 0 else response.max() - before
+        expected = abs(kick["current"]) * (kick["end"] - kick["start"]) / output_capacitance
+        if moved < visible * expected:
+            raise MeasureError(f"the kick at {kick['start']:.4g} s moved vout its way by {moved:.3g} V, under {visible:g} of its {expected:.3g} V")
+        if sign * (before - np.interp(kick["end"], time, vout)) <= 0:
+            raise MeasureError(f"the kick at {kick['start']:.4g} s ends with vout moved against it")
 
-    decay = max(ring_decay(time, vout, kick["end"], time[-1]), ring_decay(time, column(table, "vg"), kick["end"], time[-1]))
+        decays.append(max(ring_decay(time, vout, kick["end"], stop), ring_decay(time, vg, kick["end"], stop)))
+        late.append(late_ring(time, vout, kick["end"], stop))
+
     zc = column(table, "zc")
     return {
-        "ring_decay": decay,
-        "zc_edges": crossing_count(time, zc, kick["vdd"] / 2, kick["start"]),
-        "zc_pp_mv": 1e3 * peak_to_peak(time, zc, kick["start"], time[-1]),
+        "ring_decay": max(decays),
+        "ring_late_mv": 1e3 * max(late),
+        "zc_edges": crossing_count(time, zc, setup["vdd"] / 2, kicks[0]["start"]),
+        "zc_pp_mv": 1e3 * peak_to_peak(time, zc, kicks[0]["start"], time[-1]),
     }
 
 
@@ -514,19 +633,42 @@ def bench_buffer(folder, holdoff=1e-6, largest_step=1e-3, longest_edge=5e-9):
     return figures
 
 
-def bench_shb(folder):
+def bench_shb(folder, units=5000):
+    """I_B against the load (units times the sense current) and its start-up after en_i rises.
+
+    The sweep must climb from I_min to a clamp inside its range. The start-up counts only if I_B
+    rises from off at the edge to at least I_min, and settles within 10% of its end level.
+    """
     static = read_table(folder / "shb_dc.txt")
     sense, bias = column(static, "i-sweep"), column(static, "ib")
-    clamp = bias[-1]
+    least, clamp = bias[0], bias[-1]
+    if least <= 0:
+        raise MeasureError(f"I_B at no load is {least:.3g} A, not positive")
+    if clamp < 1.2 * least:
+        raise MeasureError(f"I_B climbs only from {least:.3g} to {clamp:.3g} A over the sweep")
+    flat = bias[sense >= sense[-1] - 0.25 * (sense[-1] - sense[0])]
+    if flat.max() - flat.min() > 0.02 * clamp:
+        raise MeasureError("I_B is still climbing over the last quarter of the sweep, so no clamp is reached")
     knee = np.nonzero(bias >= 0.95 * clamp)[0][0]
+
+    # start-up from the en_i edge
     start = read_table(folder / "shb_tran.txt")
-    time = column(start, "time")
-    edge = last_rising_edge(time, column(start, "v(en_i)"), 0.5 * column(start, "v(en_i)").max())
+    time, rising = column(start, "time"), column(start, "ib")
+    enable = column(start, "v(en_i)")
+    if enable.max() <= 0:
+        raise MeasureError("en_i never rises")
+    edge = last_rising_edge(time, enable, 0.5 * enable.max())
+    at_edge = np.interp(edge, time, rising)
+    if at_edge > 0.5 * least:
+        raise MeasureError(f"I_B is already {at_edge:.3g} A at the en_i edge")
+    final = rising[-1]
+    if final < 0.9 * least:
+        raise MeasureError(f"I_B ends at {final:.3g} A after en_i rises, under I_min of {least:.3g} A: the bias never started")
     return {
-        "imin_ua": 1e6 * bias[0],
+        "imin_ua": 1e6 * least,
         "imax_ua": 1e6 * clamp,
-        "knee_ma": 1e3 * 5000 * sense[knee],
-        "start_us": 1e6 * settle_time(time, column(start, "ib"), edge, 0.1),
+        "knee_ma": 1e3 * units * sense[knee],
+        "start_us": 1e6 * settle_time(time, rising, edge, 0.1),
     }
 
 
