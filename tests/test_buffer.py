@@ -183,3 +183,14 @@ def test_bench_reading_on_simulated_second_order_steps(tmp_path):
     figures = measure.bench_buffer(tmp_path)
     assert figures["overshoot_pct"] == pytest.approx(expected_overshoot(0.4), abs=0.3)
     assert figures["armed_overshoot_pct"] == pytest.approx(expected_overshoot(0.6), abs=0.3)
+
+
+@pytest.mark.parametrize("case", ["all zeros", "flat at 2.6 V"])
+def test_bench_refuses_dead_tables(tmp_path, case):
+    print(f"buffer table: {case}")
+    time, _, _ = drive_and_response()
+    flat = np.zeros_like(time) if case == "all zeros" else np.full_like(time, 2.6)
+    write_run(tmp_path, (time, flat, flat), (time, flat, flat))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_buffer(tmp_path)
+    assert measure.main(["measure.py", "buffer", str(tmp_path)]) == 1

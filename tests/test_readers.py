@@ -619,3 +619,18 @@ def test_every_reader_refuses_an_all_zero_table(tmp_path, bench, name):
     with pytest.raises(measure.MeasureError) as error:
         measure.BENCHES[bench](tmp_path)
     print(f"{bench} {name}: {error.value}")
+
+
+def test_late_ring_row_fails_a_sustained_ring_and_passes_a_quiet_one(tmp_path):
+    import tomllib
+
+    rows = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff/vesper-rail.toml").read_text())["spec"]
+    floor = next(row["max"] for row in rows if row["name"] == "hold_ring_late")
+    ring = 0.25e-3 * np.sin(2 * np.pi * 2.4e6 * HOLD_TIME) * (HOLD_TIME >= DRAW[1])
+    write_hold(tmp_path, [DRAW, LIFT], [5e-6, 5e-6], extra=ring)
+    ringing = measure.bench_hold(tmp_path)["ring_late_mv"]
+    write_hold(tmp_path, [DRAW, LIFT], [5e-6, 5e-6])
+    quiet = measure.bench_hold(tmp_path)["ring_late_mv"]
+    print(f"floor {floor} mV: sustained ring {ringing:.3g} mV, quiet run {quiet:.3g} mV")
+    assert ringing > 5 * floor
+    assert quiet < floor / 100
