@@ -9,9 +9,7 @@
 .include ../build/netlist/vr_pass.spice
 .include ../build/netlist/vr_fb.spice
 .include ../build/netlist/vr_en.spice
-* Give every node 1 TOhm to ground, which helps Newton find the operating point of the enable
-* latch and its timers. The shunts leak about 3 pA a node.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 * supply resistance and reference through 10 kOhm (each deck sets vsupply)
 rsupply vsup vin 50m

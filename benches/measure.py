@@ -300,7 +300,12 @@ def check_operating_point(folder):
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no simulator log")
-    if "Transient op started" in path.read_text(errors="replace"):
+    # judge the second pass alone, where start.inc read the deck afresh
+    log = path.read_text(errors="replace")
+    marker = "Circuit: second pass"
+    if marker in log:
+        log = log[log.rindex(marker):]
+    if "Transient op started" in log:
         raise MeasureError("the operating point came from the transient fallback, not from a DC solution")
 
 
@@ -672,6 +677,45 @@ def bench_shb(folder, units=5000):
     }
 
 
+def bench_op(folder, sweep_points=101, sweep_stop=50e-3):
+    """ngspice's own operating point of a plain deck, and the least and greatest vout of its load sweep.
+
+    The deck has no start-up pass, so a transient fallback anywhere in its log, at the op or at any
+    point of the sweep, fails the run.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no simulator log")
+    fallbacks = log.read_text(errors="replace").count("Transient op started")
+    if fallbacks:
+        raise MeasureError(f"ngspice fell back to its transient op {fallbacks} times: no DC solution there")
+    path = folder / "op_vout.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no operating point was written")
+    fields = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            fields[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+    if set(fields) != {"vout", "sweep"}:
+        raise MeasureError(f"{path}: wants vout and sweep, has {', '.join(fields) or 'nothing'}")
+    figures = {"vout_v": fields["vout"]}
+    if fields["sweep"] > 0:
+        table = read_table(folder / "op_sweep.txt")
+        load = next(iter(table.values()))
+        vout = column(table, "v(vout)")
+        if len(load) != sweep_points or abs(load[0]) > 1e-9 or abs(load[-1] - sweep_stop) > 1e-9:
+            raise MeasureError(f"the sweep has {len(load)} points from {load[0]:.3g} to {load[-1]:.3g} A, "
+                               f"not {sweep_points} from 0 to {sweep_stop:g} A")
+        figures["vout_min_v"] = float(vout.min())
+        figures["vout_max_v"] = float(vout.max())
+    return figures
+
+
 BENCHES = {
     "loop": bench_loop,
     "psr": bench_psr,
@@ -683,6 +727,7 @@ BENCHES = {
     "hold": bench_hold,
     "buffer": bench_buffer,
     "shb": bench_shb,
+    "op": bench_op,
 }
 
 

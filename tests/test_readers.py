@@ -608,6 +608,17 @@ def test_every_reader_refuses_the_transient_fallback(tmp_path, bench):
         measure.BENCHES[bench](tmp_path)
 
 
+@pytest.mark.parametrize("bench", ["enable", "hold", "step", "iq", "ishdn", "psr", "loop"])
+def test_a_fallback_before_the_start_up_pass_is_not_held_against_the_run(tmp_path, bench):
+    RUNS[bench][0](tmp_path)
+    probe = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    (tmp_path / "run.log").write_text(probe + "Circuit: second pass\n" + CLEAN_LOG)
+    measure.BENCHES[bench](tmp_path)
+    (tmp_path / "run.log").write_text(probe + "Circuit: second pass\n" + probe)
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        measure.BENCHES[bench](tmp_path)
+
+
 @pytest.mark.parametrize("bench, name", TABLES)
 def test_every_reader_refuses_an_all_zero_table(tmp_path, bench, name):
     RUNS[bench][0](tmp_path)

@@ -47,6 +47,9 @@ mos(NM,'MNS', 800, 600, P['wsw'], '0.45u', 1, 'pull','rel','gnd','gnd', 'switch,
 mos(PM,'MPL',1000,   0, P['wl'], P['lb'], 1, 'rel','ib','vin','vin', 'quarter unit, charges the release ramp')
 mos(NM,'MNI',1000, 600, '0.5u', '0.45u', 1, 'rel','ss','gnd','gnd', 'fast re-arm, minimum')
 mos(PM,'MPU',1200,   0, '0.5u', P['lu'], 1, 'pull','en_i','vin','vin', 'weak, holds pull at vin while off')
+mos(PM,'MEP',1600,   0, '0.5u', '0.45u', 1, 'en_b','en_i','vin','vin', 'inverter, minimum')
+mos(NM,'MEN',1600, 600, '0.5u', '0.45u', 1, 'en_b','en_i','gnd','gnd', 'inverter, minimum')
+mos(NM,'MNOFF',1800, 600, '0.5u', '0.45u', 1, 'nb','en_b','gnd','gnd', 'off switch, minimum')
 cap('CR',  1200, 600, P['crw'], 'rel','gnd', 'release ramp, 1 pF, about 0.5 V/us')
 res('RX',   400, 300, P['r2l'], 'x','pull', 'follower load, 200 kOhm, 3 uA')
 cap('CC',   800, 300, P['ccw'], 'x','push', 'push coupling, 2 pF')
@@ -62,6 +65,7 @@ NOTES = [
   ('RQ returns to its own diode MPQ, not to ib, so push excursions above vin stay off the ib line', 800, 460),
   ('MPL charges CR slowly so the cap lets go over a few us; an abrupt release dumps vg through the wound-up x', 800, 720),
   ('MPU holds pull, and through RX also x, at vin while off; otherwise both float', 800, 760),
+  ('MNOFF holds nb at gnd while off, where MNB alone would leave it to leakage', 1600, 760),
 ]
 ports = [('vin','iopin'),('gnd','iopin'),('in','ipin'),('out','opin'),('ib','iopin'),('en_i','ipin'),('ss','ipin')]
 L = ['v {xschem version=3.4.7 file_version=1.2}','G {}','K {}','V {}','S {}','E {}']

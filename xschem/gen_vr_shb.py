@@ -19,10 +19,10 @@ OU = ("4u", "1u")       # clamp diode unit
 AU = ("8u", "4u")        # adaptive mirror
 RU = ("0.5e-6", "263.5e-6")  # rppd unit, 137 kOhm
 RC_UNITS = 16
-CDYN = ("26e-6", "26e-6")
+CDYN = ("32e-6", "32e-6")
 ZU = ("2u", "4u")        # zc sink, a quarter of the adaptive mirror
-QU = ("4u", "1u")        # dynamic sense diode
-KU = ("25u", "4u")       # dynamic threshold, 1.25 core units
+QU = ("4u", "4u")        # dynamic sense diode, long against DIBL
+KU = ("35u", "4u")       # dynamic threshold, 1.75 core units
 EU = ("4u", "1u")        # dynamic excess mirror
 RF = ("0.5e-6", "677e-6")  # rhigh, 2 MOhm
 CF = ("14e-6", "14e-6")
@@ -70,6 +70,19 @@ mos("p", "MOFFPB", c * COL, 2 * ROW, "pb", "en_i", "vin", ("1u", "0.45u"), "swit
 mos("n", "MOFFNB", c * COL, 4 * ROW, "nb", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFX", c * COL, 5 * ROW, "start", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFMAX", c * COL, 6 * ROW, "nmax", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+
+# off-state holds
+c = 16
+label("off state", c * COL - 40, -260)
+mos("n", "MOFFNS", c * COL, 0, "isns", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum, also sets isf")
+mos("p", "MOFFSUM", c * COL, ROW, "sum", "en_i", "vin", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFCH", c * COL, 2 * ROW, "chain", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFCS", c * COL, 3 * ROW, "csrc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFTS", c * COL, 4 * ROW, "tsrc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFT", c * COL, 5 * ROW, "tail", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("p", "MOFFDQ", c * COL + 100, 0, "dq", "en_i", "vin", ("1u", "0.45u"), "switch, minimum")
+mos("n", "MOFFDY", c * COL + 100, ROW, "dy", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("p", "MOFFZC", c * COL + 100, 2 * ROW, "zc", "en_i", "vin", ("1u", "0.45u"), "switch, minimum, M_Z off")
 
 # start-up
 c = 1
@@ -127,12 +140,12 @@ cap("CF", c * COL + 100, 5 * ROW + 40, "isf", "gnd", CF, "0.3 pF, pole near 270 
 # one-way dynamic branch
 c = 14
 label("dynamic, one way", c * COL - 40, -260)
-cap("CDYN", c * COL, 40, "vg", "dq", CDYN, "1 pF, 1 uA at 1 V/us")
+cap("CDYN", c * COL, 40, "vg", "dq", CDYN, "1.5 pF, 1.5 uA at 1 V/us")
 mos("p", "MDS", c * COL, 2 * ROW, "dq", "dq", "vin", QU, "sense diode, I_q at rest")
 mos("n", "MDQ", c * COL, 3 * ROW, "dq", "nb", "gnd", NU, "core unit, I_q 0.5 uA")
 c = 15
 mos("p", "MDC", c * COL, 0, "dy", "dq", "vin", QU, "copy of the sense diode")
-mos("n", "MDK", c * COL, ROW, "dy", "nb", "gnd", KU, "1.25 units, holds dy low at rest")
+mos("n", "MDK", c * COL, ROW, "dy", "nb", "gnd", KU, "1.75 units, holds dy low at rest")
 mos("n", "MDE", c * COL, 2 * ROW, "dy", "dy", "gnd", EU, "takes the excess only")
 mos("n", "MDM", c * COL, 3 * ROW, "sum", "dy", "gnd", EU, "excess into the sum")
 
@@ -159,13 +172,15 @@ for i in range(8):
     mos("n", f"MCLT{i+1}", c * COL, i * ROW, "tsrc", "nmax", "gnd", MU, "clamp unit, tail at I_max")
 
 label("Shaped-hybrid bias. Written by gen_vr_shb.py; edit that script, not this file.", -300, -340, 0.3)
+label("While en_i is low every mirror node is switched to its off rail, because a diode with no current leaves its node to leakage.", 16 * COL - 40, 6 * ROW + 20, 0.2)
 label("One 400 um device holds the pull-up near 0.1 uA, so it is only the DC backup. A stack of short devices left floating nodes while disabled.", 1 * COL - 40, 7 * ROW + 20, 0.2)
 label("CKICK starts the core on the en_i edge; the stack alone takes about 5 us.", 1 * COL - 40, 7 * ROW + 50, 0.2)
 label("R_c across MX subtracts a Vgs/R current from I_f, so I_max rises about as T^1.8.", 4 * COL - 40, 5 * ROW + 20, 0.2)
 label("RF and CF slow I_ada to the tail, because above 2 MHz the path vg, isns, tail, vea, vg is positive feedback with a gain above one.", 8 * COL - 40, 6 * ROW + 20, 0.2)
 label("CDYN counts against the 80 pF gate budget.", 14 * COL - 40, 4 * ROW + 20, 0.2)
-label("MDK sinks 0.625 uA against the 0.5 uA copy of MDS, so dy rests at ground and the branch is open in small signal.", 14 * COL - 40, 4 * ROW + 50, 0.2)
-label("Only a falling vg lifts MDS above 0.625 uA; the excess then adds to I_hyb, and the clamp still limits the tail.", 14 * COL - 40, 4 * ROW + 80, 0.2)
+label("MDK sinks 0.875 uA against the 0.5 uA copy of MDS, so dy rests at ground and the branch is open in small signal.", 14 * COL - 40, 4 * ROW + 50, 0.2)
+label("MDC sits at nearly all of vin against the diode's 0.7 V, so it copies 7 to 17% high; the 1.75 ratio keeps 40% in hand at every corner.", 14 * COL - 40, 4 * ROW + 110, 0.2)
+label("Only a falling vg lifts MDS above 0.875 uA; the excess then adds to I_hyb, and the clamp still limits the tail.", 14 * COL - 40, 4 * ROW + 80, 0.2)
 label("MCH sits on a half copy of the tail clamp, so csrc tracks tsrc in mirror mode.", 11 * COL - 40, 8 * ROW + 20, 0.2)
 label("In clamp mode chain rises to vin and MTAIL becomes a switch above MCLT.", 11 * COL - 40, 8 * ROW + 50, 0.2)
 label("Edges couple the clamp gates' channel charge into nmax; CNMAX holds the overshoot of I_B past I_max under 10%.", 11 * COL - 40, 8 * ROW + 80, 0.2)

@@ -13,6 +13,7 @@ T {CC couples the follower error onto the pull-up gate, which RQ biases at the m
 T {RQ returns to its own diode MPQ, not to ib, so push excursions above vin stay off the ib line} 800 460 0 0 0.2 0.2 {}
 T {MPL charges CR slowly so the cap lets go over a few us; an abrupt release dumps vg through the wound-up x} 800 720 0 0 0.2 0.2 {}
 T {MPU holds pull, and through RX also x, at vin while off; otherwise both float} 800 760 0 0 0.2 0.2 {}
+T {MNOFF holds nb at gnd while off, where MNB alone would leave it to leakage} 1600 760 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vin}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=in}
@@ -110,19 +111,37 @@ C {lab_pin.sym} 1220 30 0 1 {name=l64 lab=pull}
 C {lab_pin.sym} 1180 0 0 0 {name=l65 lab=en_i}
 C {lab_pin.sym} 1220 -30 0 1 {name=l66 lab=vin}
 C {lab_pin.sym} 1220 0 0 1 {name=l67 lab=vin}
+T {inverter, minimum} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MEP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l68 lab=en_b}
+C {lab_pin.sym} 1580 0 0 0 {name=l69 lab=en_i}
+C {lab_pin.sym} 1620 -30 0 1 {name=l70 lab=vin}
+C {lab_pin.sym} 1620 0 0 1 {name=l71 lab=vin}
+T {inverter, minimum} 1640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MEN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l72 lab=en_b}
+C {lab_pin.sym} 1580 600 0 0 {name=l73 lab=en_i}
+C {lab_pin.sym} 1620 630 0 1 {name=l74 lab=gnd}
+C {lab_pin.sym} 1620 600 0 1 {name=l75 lab=gnd}
+T {off switch, minimum} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MNOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 1 {name=l76 lab=nb}
+C {lab_pin.sym} 1780 600 0 0 {name=l77 lab=en_b}
+C {lab_pin.sym} 1820 630 0 1 {name=l78 lab=gnd}
+C {lab_pin.sym} 1820 600 0 1 {name=l79 lab=gnd}
 T {release ramp, 1 pF, about 0.5 V/us} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l68 lab=rel}
-C {lab_pin.sym} 1200 630 0 1 {name=l69 lab=gnd}
+C {lab_pin.sym} 1200 570 0 1 {name=l80 lab=rel}
+C {lab_pin.sym} 1200 630 0 1 {name=l81 lab=gnd}
 T {follower load, 200 kOhm, 3 uA} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RX w=0.5e-6 l=385u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 1 {name=l70 lab=x}
-C {lab_pin.sym} 400 330 0 1 {name=l71 lab=pull}
+C {lab_pin.sym} 400 270 0 1 {name=l82 lab=x}
+C {lab_pin.sym} 400 330 0 1 {name=l83 lab=pull}
 T {push coupling, 2 pF} 840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CC model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 270 0 1 {name=l72 lab=x}
-C {lab_pin.sym} 800 330 0 1 {name=l73 lab=push}
+C {lab_pin.sym} 800 270 0 1 {name=l84 lab=x}
+C {lab_pin.sym} 800 330 0 1 {name=l85 lab=push}
 T {push bias, 250 kOhm, 0.5 us hold} 1040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RQ w=0.5e-6 l=480u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 270 0 1 {name=l74 lab=pb}
-C {lab_pin.sym} 1000 330 0 1 {name=l75 lab=push}
+C {lab_pin.sym} 1000 270 0 1 {name=l86 lab=pb}
+C {lab_pin.sym} 1000 330 0 1 {name=l87 lab=push}

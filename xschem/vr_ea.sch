@@ -12,6 +12,7 @@ C {ipin.sym} -160 -120 0 0 {name=p3 lab=vref}
 C {ipin.sym} -160 -90 0 0 {name=p4 lab=fb}
 C {opin.sym} -160 -60 0 0 {name=p5 lab=vea}
 C {iopin.sym} -160 -30 0 0 {name=p6 lab=tail}
+C {ipin.sym} -160 0 0 0 {name=p7 lab=en_i}
 T {Mirror load} 100 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -160 0 0 {name=M3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {40 um2, weak inversion keeps the bias-to-vea gain low} 130 -230 0 0 0.2 0.2 {}
@@ -38,3 +39,10 @@ C {lab_pin.sym} 420 30 0 1 {name=l13 lab=vea}
 C {lab_pin.sym} 380 60 0 0 {name=l14 lab=vref}
 C {lab_pin.sym} 420 90 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 420 60 0 1 {name=l16 lab=gnd}
+T {Off state} 700 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -160 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {switch, minimum: holds the mirror at vin while en_i is low} 730 -230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -190 0 1 {name=l17 lab=vin}
+C {lab_pin.sym} 680 -160 0 0 {name=l18 lab=en_i}
+C {lab_pin.sym} 720 -130 0 1 {name=l19 lab=mirror}
+C {lab_pin.sym} 720 -160 0 1 {name=l20 lab=vin}

@@ -1,4 +1,4 @@
-* known operating point for the start-up pass of benches/start.inc: 3 V over 1 k and 2 k, vout = 2 V
+* known operating point out of regulation for benches/start.inc: 3 V over 1 k and 2 k, vout = 2 V
 * flat at 3 V; the start-up pass ramps it from 0
 vsupply vsup 0 dc 3 pwl(0 3 1 3)
 r1 vsup vout 1k
