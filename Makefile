@@ -5,9 +5,21 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2
 
-.PHONY: netlist sim check test plots clean crossing enable-mismatch
+# The Python packages live in a virtual environment of the project's own, first on PATH, so the
+# benches' measure.py and the tests run with them wherever the machine's python3 refuses pip.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: netlist sim check test plots clean crossing enable-mismatch venv
 
 netlist: $(NETLISTS)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # netlist a leaf cell, with its .subckt lines restored
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -20,20 +32,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 xschem/%.sch: xschem/gen_%.py
 	python3 $<
 
-sim: netlist
+sim: netlist venv
 	signoff sim signoff/vesper-rail.toml step --corner tt --samples 0
 	signoff sim signoff/vesper-rail.toml dc --corner tt --samples 0
 
 # doc/ib_vs_load.png from the shb bench at tt
-plots: netlist
+plots: netlist venv
 	signoff sim signoff/vesper-rail.toml shb --corner tt --samples 0
 	python3 doc/plot_ib.py
 
-test:
+test: venv
 	python3 -m pytest -q tests
 
 # every configuration, whole; then the open items and the measurement tests
-check: netlist
+check: netlist venv
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
@@ -45,7 +57,7 @@ check: netlist
 # Results go to doc/crossing.md.
 CROSS_CORNERS := ss_cold ff_hot_2v8 ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES := shb buffer enable dc loop
-crossing: netlist
+crossing: netlist venv
 	@mkdir -p build/crossing
 	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
 		xargs -P 4 -L 1 sh -c 'case $$1 in dc|loop) at="--at iload=0.01";; *) at="";; esac; \
@@ -58,7 +70,7 @@ crossing: netlist
 # (signoff runs the samples in parallel and prints each figure's spread over them). Results go to
 # doc/enable_mismatch.md.
 MISMATCH_BENCHES := enable enable_reen
-enable-mismatch: netlist
+enable-mismatch: netlist venv
 	@mkdir -p build/enable_mismatch
 	@for c in ff_hot ss_cold; do for b in $(MISMATCH_BENCHES); do \
 		signoff sim signoff/vesper-rail.toml $$b --corner $$c --samples 30 \

@@ -34,7 +34,7 @@ def cap(name, x, y, w, p, m, why):
 # columns 200 apart, rows 200 apart
 mos(PM,'MPB',   0,   0, P['wb'], P['lb'], 1, 'ib','ib','vin','vin', 'bias diode, 1 uA, 3 um unit')
 mos(PM,'MPR', 200,   0, P['wr'], P['lb'], 1, 'nb','ib','vin','vin', 'half unit, 0.5 uA to the NMOS bias')
-mos(PM,'MP1', 400,   0, P['wp1'], P['lb'], P['ngp1'], 'out','push','vin','vin', '8 units, 8 uA idle, 60 uA push')
+mos(PM,'MP1', 400,   0, P['wp1'], P['lb'], P['ngp1'], 'out','push','vin','vin', '8 units, 6 to 11 uA idle, 60 uA push')
 mos(PM,'MPD', 600,   0, '0.5u', '0.45u', 1, 'ib','en_i','vin','vin', 'off switch, minimum')
 mos(PM,'MPP', 800,   0, '0.5u', '0.45u', 1, 'push','en_i','vin','vin', 'off switch, minimum')
 mos(PM,'M1',    0, 300, P['w1'], P['l1'], 1, 'x','in','out','out', 'input follower, 16 um for gm at 3 uA')
@@ -50,7 +50,7 @@ mos(PM,'MPU',1200,   0, '0.5u', P['lu'], 1, 'pull','en_i','vin','vin', 'weak, ho
 mos(PM,'MEP',1600,   0, '0.5u', '0.45u', 1, 'en_b','en_i','vin','vin', 'inverter, minimum')
 mos(NM,'MEN',1600, 600, '0.5u', '0.45u', 1, 'en_b','en_i','gnd','gnd', 'inverter, minimum')
 mos(NM,'MNOFF',1800, 600, '0.5u', '0.45u', 1, 'nb','en_b','gnd','gnd', 'off switch, minimum')
-cap('CR',  1200, 600, P['crw'], 'rel','gnd', 'release ramp, 1 pF, about 0.5 V/us')
+cap('CR',  1200, 600, P['crw'], 'rel','gnd', 'release ramp, 1 pF, 0.17 to 0.25 V/us')
 res('RX',   400, 300, P['r2l'], 'x','pull', 'follower load, 200 kOhm, 3 uA')
 cap('CC',   800, 300, P['ccw'], 'x','push', 'push coupling, 2 pF')
 res('RQ',  1000, 300, P['rql'], 'pb','push', 'push bias, 250 kOhm, 0.5 us hold')

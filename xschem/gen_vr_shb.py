@@ -99,7 +99,7 @@ for i in range(2):
     mos("p", f"MPC{i+1}", c * COL, i * ROW, "nb", "pb", "vin", PU, "core unit, Vov 0.25 V for match")
 for i in range(2):
     mos("p", f"MPC{i+3}", c * COL, (i + 2) * ROW, "pb", "pb", "vin", PU, "core unit, Vov 0.25 V for match")
-mos("n", "MNC0", c * COL, 4 * ROW, "nb", "nb", "gnd", NU, "20 um2 for PTAT offset")
+mos("n", "MNC0", c * COL, 4 * ROW, "nb", "nb", "gnd", NU, "80 um2 for PTAT offset")
 res("RCORE", c * COL, 5 * ROW + 40, "rs", "gnd", "137 kOhm sets 0.5 uA")
 c = 3
 for i in range(8):

@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l12 lab=nb}
 C {lab_pin.sym} 180 0 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 220 -30 0 1 {name=l14 lab=vin}
 C {lab_pin.sym} 220 0 0 1 {name=l15 lab=vin}
-T {8 units, 8 uA idle, 60 uA push} 440 40 0 0 0.2 0.2 {}
+T {8 units, 6 to 11 uA idle, 60 uA push} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1 l=0.45u w=24u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l16 lab=out}
 C {lab_pin.sym} 380 0 0 0 {name=l17 lab=push}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1820 570 0 1 {name=l76 lab=nb}
 C {lab_pin.sym} 1780 600 0 0 {name=l77 lab=en_b}
 C {lab_pin.sym} 1820 630 0 1 {name=l78 lab=gnd}
 C {lab_pin.sym} 1820 600 0 1 {name=l79 lab=gnd}
-T {release ramp, 1 pF, about 0.5 V/us} 1240 640 0 0 0.2 0.2 {}
+T {release ramp, 1 pF, 0.17 to 0.25 V/us} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l80 lab=rel}
 C {lab_pin.sym} 1200 630 0 1 {name=l81 lab=gnd}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -130 0 1 {name=l7 lab=vea}
 C {lab_pin.sym} 420 -160 0 1 {name=l8 lab=vin}
 T {Input pair} 100 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 60 0 0 {name=M1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {20 um2 for 1.6 mV sigma, weak inversion at 0.5-2 uA} 130 -10 0 0 0.2 0.2 {}
+T {20 um2 for 1.6 mV sigma, weak to moderate inversion at 0.5 to 2.8 uA a side} 130 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 30 0 1 {name=l9 lab=mirror}
 C {lab_pin.sym} 80 60 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 120 90 0 1 {name=l11 lab=tail}

@@ -27,7 +27,7 @@ T {core unit, Vov 0.25 V for match} 320 50 0 0 0.15 0.15 {}
 T {core unit, Vov 0.25 V for match} 320 250 0 0 0.15 0.15 {}
 T {core unit, Vov 0.25 V for match} 320 450 0 0 0.15 0.15 {}
 T {core unit, Vov 0.25 V for match} 320 650 0 0 0.15 0.15 {}
-T {20 um2 for PTAT offset} 320 850 0 0 0.15 0.15 {}
+T {80 um2 for PTAT offset} 320 850 0 0 0.15 0.15 {}
 T {137 kOhm sets 0.5 uA} 320 1090 0 0 0.15 0.15 {}
 T {ratio 8 unit} 520 50 0 0 0.15 0.15 {}
 T {ratio 8 unit} 520 250 0 0 0.15 0.15 {}
