@@ -1,6 +1,6 @@
 # vesper-rail
 
-CELLS := vr_ea vr_shb vr_comp vr_buf vr_pass vr_fb vr_en
+CELLS := vr_ea vr_shb vr_comp vr_buf vr_pass vr_fb vr_en vr_aw
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 export PDK ?= ihp-sg13g2

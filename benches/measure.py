@@ -530,6 +530,42 @@ def bench_shb(folder):
     }
 
 
+def bench_step_rest(folder, settle=5e-6, after=50e-6):
+    """Overshoot after the unload, and the output's least value through the wake-up, each against
+    the level that held for settle seconds before its edge. The load column gives both edges."""
+    check_operating_point(folder)
+    table = read_table(folder / "step_rest.txt")
+    time, vout, load = column(table, "time"), column(table, "v(vout)"), column(table, "load")
+    drain = column(table, "drain")
+    check_vout(vout[0], "the first sample")
+
+    # one unload, then one wake-up
+    heavy = load.max()
+    if heavy <= 0:
+        raise MeasureError("the load never draws current")
+    above = load > heavy / 2
+    passes = np.nonzero(above[:-1] != above[1:])[0]
+    if passes.size != 2 or not above[0] or above[passes[0] + 1]:
+        raise MeasureError(f"the load crosses half its peak {passes.size} times, not once down and once up from the start")
+    unload, wake = (time[index + 1] for index in passes)
+    _, resting = window(time, load, unload + settle, wake - settle)
+    if resting.max() > 0.01 * heavy:
+        raise MeasureError(f"the load rests at up to {resting.max():.3g} A, not near zero")
+    if time[-1] - wake < after:
+        raise MeasureError(f"the run ends {time[-1] - wake:.3g} s after the wake-up, under {after:g} s")
+
+    before_unload = level(time, vout, unload - settle, unload)
+    before_wake = level(time, vout, wake - settle, wake)
+    _, rest = window(time, vout, unload, wake)
+    _, waking = window(time, vout, wake, time[-1])
+    return {
+        "vout_min_v": waking.min(),
+        "undershoot_mv": 1e3 * (before_wake - waking.min()),
+        "overshoot_mv": 1e3 * (rest.max() - before_unload),
+        "drain_peak_ma": 1e3 * window(time, drain, unload, wake)[1].max(),
+    }
+
+
 BENCHES = {
     "loop": bench_loop,
     "psr": bench_psr,
@@ -541,6 +577,7 @@ BENCHES = {
     "hold": bench_hold,
     "buffer": bench_buffer,
     "shb": bench_shb,
+    "step_rest": bench_step_rest,
 }
 
 

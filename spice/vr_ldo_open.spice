@@ -7,6 +7,7 @@ xbuf vin gnd bufin vg ibuf en_i ss vr_buf
 xpass vin vout vg isns isl vr_pass
 xfb vout fb fbh gnd vr_fb
 xen vin gnd en en_i ss vg vea isl fbh vref vr_en
+xaw vin gnd vea vout en_i ibuf vr_aw
 
 * estimated wire loads
 * gate route over the 5000-unit pass array, about 2 mm of Metal2-3
