@@ -19,27 +19,37 @@ N -160 300 1160 300 {lab=gnd}
 T {Replica of the gate} 40 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -420 0 0 {name=MPF l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {0.15 of the buffer bias diode, I_f near 0.2 uA} 160 -470 0 0 0.2 0.2 {}
-N -160 -420 100 -420 {lab=ibias}
+N -160 -420 -100 -420 {lab=ibias}
+N -100 -420 -60 -420 {lab=ibias}
+N -100 -420 -100 -470 {lab=ibias}
+N -100 -470 80 -470 {lab=ibias}
+N 80 -470 80 -420 {lab=ibias}
+N 80 -420 100 -420 {lab=ibias}
 N 140 -500 140 -450 {lab=vin}
 C {lab_pin.sym} 140 -420 0 1 {name=l1 lab=vin}
 N 140 -390 140 -370 {lab=gr}
 N 140 -370 140 -280 {lab=gr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 -250 0 1 {name=MFR l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {the buffer's M1 at its current density, body on source like M1} -140 -300 0 0 0.2 0.2 {}
+T {the buffer's M1 at its current density, body on source like M1} 190 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 140 -250 0 0 {name=l2 lab=gr}
 N 180 -250 260 -250 {lab=x}
 N 260 -250 260 -330 {lab=x}
 N 260 -330 420 -330 {lab=x}
 C {lab_pin.sym} 260 -330 0 1 {name=l36 lab=x}
-N 140 -220 140 -60 {lab=nbias}
-N 140 -60 140 -30 {lab=nbias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 0 0 0 {name=MNB l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode for I_f, weak inversion} -140 60 0 0 0.2 0.2 {}
-N 100 0 80 0 {lab=nbias}
-N 80 0 80 -30 {lab=nbias}
-N 80 -30 140 -30 {lab=nbias}
-C {lab_pin.sym} 140 0 0 1 {name=l3 lab=gnd}
-N 140 30 140 300 {lab=gnd}
+N 140 -220 140 300 {lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -40 -420 0 0 {name=MPB l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as MPF, the bias copy for I_c} -150 -370 0 0 0.2 0.2 {}
+N -20 -500 -20 -450 {lab=vin}
+C {lab_pin.sym} -20 -420 0 1 {name=l40 lab=vin}
+N -20 -390 -20 -60 {lab=nbias}
+N -20 -60 -20 -30 {lab=nbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 0 0 0 {name=MNB l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, weak inversion} -150 60 0 0 0.2 0.2 {}
+N -60 0 -80 0 {lab=nbias}
+N -80 0 -80 -30 {lab=nbias}
+N -80 -30 -20 -30 {lab=nbias}
+C {lab_pin.sym} -20 0 0 1 {name=l3 lab=gnd}
+N -20 30 -20 300 {lab=gnd}
 N 140 -370 340 -370 {lab=gr}
 N 340 -370 340 -420 {lab=gr}
 N 340 -420 380 -420 {lab=gr}
@@ -59,7 +69,7 @@ N 360 -220 420 -220 {lab=vcl}
 C {lab_pin.sym} 360 -220 0 0 {name=l37 lab=vcl}
 N 420 -220 420 -150 {lab=vcl}
 N 420 -150 420 -30 {lab=vcl}
-N 140 -60 360 -60 {lab=nbias}
+N -20 -60 360 -60 {lab=nbias}
 N 360 -60 360 0 {lab=nbias}
 N 360 0 380 0 {lab=nbias}
 C {lab_pin.sym} 360 -60 0 1 {name=l38 lab=nbias}
