@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Anti-windup clamp and overshoot drain} -160 -700 0 0 0.4 0.4 {}
+T {Anti-windup clamp and overshoot drain} -160 -720 0 0 0.4 0.4 {}
 T {MR is one pass unit held at I_c by the loop through MFR, so gr is the gate voltage at which a unit carries I_c, and x is the vea that puts vg there.} -160 -650 0 0 0.2 0.2 {}
 T {MC starts to conduct once vea passes x, and then takes the amplifier's own output current, which MN2 repeats 1000 times on vout.} -160 -625 0 0 0.2 0.2 {}
-T {At rest vea sits 50 to 90 mV below x, and MC carries under 0.2 nA.} -160 -600 0 0 0.2 0.2 {}
+T {At rest vea sits 30 to 90 mV below x, so MC carries under 0.6 nA and MN2 under 0.6 uA.} -160 -600 0 0 0.2 0.2 {}
+T {Keep gr above the no-load gate. A clamp below it gives a second operating point with vout high and the drain on.} -160 -575 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -500 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 300 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -160 -180 0 0 {name=p3 lab=vea}
@@ -18,7 +19,7 @@ N -160 -500 1160 -500 {lab=vin}
 N -160 300 1160 300 {lab=gnd}
 T {Replica of the gate} 40 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -420 0 0 {name=MPF l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {0.15 of the buffer bias diode, I_f near 0.2 uA} 160 -470 0 0 0.2 0.2 {}
+T {0.15 of the buffer bias diode, I_f of 0.12 to 0.29 uA} 160 -470 0 0 0.2 0.2 {}
 N -160 -420 -100 -420 {lab=ibias}
 N -100 -420 -60 -420 {lab=ibias}
 N -100 -420 -100 -470 {lab=ibias}
@@ -74,7 +75,7 @@ N 360 -60 360 0 {lab=nbias}
 N 360 0 380 0 {lab=nbias}
 C {lab_pin.sym} 360 -60 0 1 {name=l38 lab=nbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNS l=20u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {I_c of 0.3 to 0.9 nA, a quarter to a tenth of the no-load unit current, so gr sits 55 to 75 mV above the no-load gate} 440 -50 0 0 0.2 0.2 {}
+T {I_c of 0.4 to 1.3 nA, a third to a seventh of the no-load unit current, so gr sits 45 to 65 mV above the no-load gate} 440 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 0 0 1 {name=l6 lab=gnd}
 N 420 30 420 300 {lab=gnd}
 T {Clamp and drain} 640 -300 0 0 0.3 0.3 {}
@@ -97,7 +98,7 @@ N 860 20 860 100 {lab=nd}
 N 860 100 880 100 {lab=nd}
 C {lab_pin.sym} 860 20 0 1 {name=l39 lab=nd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN2 l=1u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1000 times MN1, about 0.2 mA at a 45 mV overshoot and 1.5 mA at the full tail} 940 150 0 0 0.2 0.2 {}
+T {1000 times MN1, 0.14 to 0.23 mA at a 45 mV overshoot} 940 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 100 0 1 {name=l9 lab=gnd}
 N 920 130 920 300 {lab=gnd}
 N 920 70 920 -100 {lab=vout}
