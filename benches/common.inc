@@ -9,6 +9,7 @@
 .include ../build/netlist/vr_pass.spice
 .include ../build/netlist/vr_fb.spice
 .include ../build/netlist/vr_en.spice
+.include ../build/netlist/vr_aw.spice
 .options method=gear reltol=1e-4
 
 * supply resistance and reference through 10 kOhm (each deck sets vsupply)

@@ -9,6 +9,7 @@
 .include ../build/netlist/vr_pass.spice
 .include ../build/netlist/vr_fb.spice
 .include ../build/netlist/vr_en.spice
+.include ../build/netlist/vr_aw.spice
 
 vsupply vsup 0 {vdd}
 rsupply vsup vin 50m
