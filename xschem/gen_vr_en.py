@@ -87,27 +87,25 @@ cap("CPOR", "por_p", "gnd", S("c_por", "20u"), S("c_por", "20u"), why="0.6 pF, h
 inv("IP1", "por_p", "por", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long to cut crowbar")
 inv("IP2", "por", "porb")
 
-# ---------------------------------------------------------------- logic
-group("enable and latch",
-      "en_x and both latch nodes carry a real capacitor. Without them each regenerative loop snaps in about\n"
-      "a nanosecond through gate charge alone, and ngspice stops there with a time step too small.\n"
-      "run follows ss, not a, so the timer resets act only once a_b has flipped. Taken from a, they\n"
-      "cut the release pulse before the latch had turned, and the two raced at ff_cold.")
+# ---------------------------------------------------------------- enable
+group("enable and hold")
 nand2("GEN", "e", "porb", "en_ib")
 inv("IEN", "en_ib", "en_i", wp="4u", wn="2u", why="drives a few hundred fF outside")
-nor2("GLA", "rel", "a_b", "a")
-nor2("GLB", "en_ib", "a", "a_b")
-pm("MGLBK", "vin", "en_i", "glb_x", "0.45u", "0.45u", why="keeper, glb_x at vin while en is low")
-cap("CLA", "a", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
-cap("CLB", "a_b", "gnd", "6u", "6u", why="50 fF, latch edge near 10 ns")
-inv("ISS", "a_b", "ss", wp="2u", wn="1u", why="drives the buffer input")
-nand2("GRUN", "en_i", "ss", "run_b")
-pm("MGRUNK", "vin", "ss", "grun_x", "0.45u", "0.45u", why="keeper, grun_x at vin while ss is low")
-inv("IRUN", "run_b", "run")
 pm("MHOLD", "vin", "en_i", "vg", "40u", "0.45u", ng=4, why="3 mA at 2.8 V, pass off within 1 us")
 
+# ---------------------------------------------------------------- standing bias
+group("standing bias while enabled",
+      "The only bias left on after release. It runs the fbh comparator, holds the release timer at vin\n"
+      "and drains the arming timer, so the released state needs no latch. Its current spreads 4 times\n"
+      "over the corners, which moves only the comparator's speed and the backstop's delay.")
+pm("MAOD", "vin", "pao", "pao", "1u", "4u", why="diode")
+pm("MAOL", "pao", "en_ib", "nao", "0.45u", S("l_aol", "200u"), why="long, 30 to 140 nA over the corners")
+nm("MAON", "nao", "nao", "gnd", "1u", "4u", why="diode")
+pm("MAOOFF", "vin", "en_i", "pao", "0.45u", "0.45u", why="switch")
+nm("MAONOFF", "nao", "en_ib", "gnd", "0.45u", "0.45u", why="switch")
+
 # ---------------------------------------------------------------- bias from vin
-group("start bias from vin",
+group("limiter bias from vin",
       "While run is low the tails and mirror diodes below are held at gnd, because on leakage alone\n"
       "they give Newton no defined operating point. A tail held at vin would turn its pair on.")
 pm("MTD", "vin", "pt", "pt", "2u", "2u", why="diode of the start bias")
@@ -116,13 +114,8 @@ nm("MTSW", "pt_r", "run", "gnd", "1u", "0.45u", why="switch")
 pm("MTOFF", "vin", "run", "pt", "0.45u", "0.45u", why="switch")
 pm("MTR", "vin", "pt", "tr", "2u", "2u", why="reference amplifier tail, 15 uA")
 pm("MTA", "vin", "pt", "ta", "2u", "2u", why="tracking amplifier tail, 15 uA")
-pm("MTC", "vin", "pt", "tc", "2u", "2u", why="comparator tail, 15 uA")
 nm("MTROFF", "tr", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
 nm("MTAOFF", "ta", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
-nm("MTCOFF", "tc", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
-pm("MTL1", "vin", "pt", "y_fl", "0.5u", "20u", why="detector load, 0.4 uA")
-pm("MTL2", "vin", "pt", "y_mx", "0.5u", "20u", why="detector load, 0.4 uA")
-pm("MTL3", "vin", "pt", "y_ft", "0.5u", "20u", why="detector load, 0.4 uA")
 
 # ---------------------------------------------------------------- reference
 group("reference current from vref",
@@ -143,9 +136,6 @@ res("RREF", "r", "r_tap", "0.5u", S("l_rref", "2012u"), why="sets I_ss, 1 uA")
 res("RTAP", "r_tap", "gnd", "0.5u", S("l_rtap", "288u"), why="one twelfth, 0.1 V tap")
 pm("MBD", "vin", "pb", "pb", "4u", "4u", why="diode of the timer bias")
 pm("MBOFF", "vin", "run", "pb", "0.45u", "0.45u", why="switch")
-pm("MBFL", "vin", "pb", "t_fl", "0.5u", S("l_tfl", "40u"), why="25 nA floor timer")
-pm("MBMX", "vin", "pb", "t_mx", "0.5u", S("l_tmx", "40u"), why="25 nA limit timer")
-# below 0.2 V of vout the models give the 20 mm pass up to 20% more current per unit than isl
 pm("MLVT", "vin", "pb", "lv_t", S("w_lvt", "5.6u"), "4u", why="1.6 uA, lowers the limit below 0.2 V of vout")
 pm("MLV1", "lv_t", "fbh", "lv_n", "8u", "1u", why="pair, weak inversion for a sharp step")
 pm("MLV2", "lv_t", "r_tap", "gnd", "8u", "1u", why="pair, weak inversion for a sharp step")
@@ -153,7 +143,6 @@ nm("MLVN1", "lv_n", "lv_n", "gnd", "2u", "2u", why="mirror")
 nm("MLVN2", "rp", "lv_n", "gnd", "2u", "2u", why="mirror")
 nm("MLVOFF", "lv_t", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
 nm("MLNOFF", "lv_n", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
-pm("MBFT", "vin", "pb", "t_ft", "0.5u", S("l_tft", "20u"), why="50 nA filter timer")
 
 # ---------------------------------------------------------------- isl tracking
 group("hold isl at vout and sense it",
@@ -180,6 +169,22 @@ for i in range(8):
 pm("MPO", "vin", "rp", "d", S("w_pd", "20u"), S("l_pd", "5u"), why="mirror unit, I_isl / 96")
 pm("MRPOFF", "vin", "run", "rp", "0.45u", "0.45u", why="switch")
 
+# ---------------------------------------------------------------- standing limit
+group("standing limit after the timeout",
+      "A ninth mirror unit joins the diodes as tm falls through MSW9's threshold, so the limit rises\n"
+      "from I_ss to 9/8 I_ss over some tens of microseconds and tracks I_ss exactly.")
+pm("MPD9", "vin", "rp", "p9", S("w_pd", "20u"), S("l_pd", "5u"), why="mirror unit, switched in at the timeout")
+pm("MSW9", "p9", "tm", "rp", "4u", "0.45u", why="switch, turns on slowly with tm")
+pm("MP9OFF", "vin", "run", "p9", "0.45u", "0.45u", why="keeper, p9 at vin while the limiter is off")
+pm("MBTM", "vin", "pb", "ntm", "0.5u", S("l_btm", "40u"), why="25 nA timeout bias")
+nm("MTMD", "ntm", "ntm", "gnd", "1u", "4u", why="diode")
+nm("MNTOFF", "ntm", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
+nm("MTMS", "tm", "ntm", "gnd", "1u", "4u", why="25 nA timeout sink")
+cap("CTM", "tm", "vin", S("c_tm", "47u"), S("c_tm", "47u"),
+    why="3.3 pF, tm reaches MSW9's threshold near 200 us")
+pm("MTMP", "vin", "en_i", "tm", "1u", "0.45u", why="preset to vin while disabled")
+nm("MTMH", "tm", "rel", "gnd", "0.45u", "0.45u", why="holds the end state while released")
+
 # ---------------------------------------------------------------- limiter
 group("limiter",
       "d starts at vin while en is low, so the limit approaches from the off side.\n"
@@ -187,42 +192,55 @@ group("limiter",
       "At ff_hot d sits only 0.3 V below vin, so MPO and its diodes run near weak inversion to stay saturated.")
 cap("CD", "d", "vin", S("c_d", "115u"), S("c_d", "115u"), why="22 pF, 45 mV/us ramp at 1 uA")
 pm("MDPRE", "vin", "en_i", "d", "4u", "0.45u", why="presets d within 0.5 us")
-nm("MDREL", "d", "a_b", "gnd", "0.45u", S("l_rel", "80u"), why="weak, d falls near 100 mV/us after release")
+nm("MDREL", "d", "rel", "gnd", "1u", "0.45u", why="holds d at gnd once released")
 nm("MF", "vin", "d", "vea", S("w_f", "2u"), "0.45u", why="follower, small to keep vea light")
 
 # ---------------------------------------------------------------- comparator
-group("fbh comparator")
+group("fbh comparator",
+      "Biased whenever en_i is high, so the release timer has a defined state in every case.")
+pm("MCT", "vin", "pao", "tc", "1u", "4u", why="tail, one standing bias unit")
 pm("MC1", "tc", "fbh", "ca", "4u", "2u", why="pair")
 pm("MC2", "tc", "vref", "oc", "4u", "2u", why="pair")
 nm("MC3", "ca", "ca", "gnd", "2u", "2u", why="mirror load")
 nm("MC4", "oc", "ca", "gnd", "2u", "2u", why="mirror load")
-nm("MCAOFF", "ca", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
-nm("MCOFF", "oc", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+nm("MTCOFF", "tc", "en_ib", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
+nm("MCAOFF", "ca", "en_ib", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
+nm("MCOFF", "oc", "en_ib", "gnd", "0.5u", "0.45u", why="switch")
 inv("IOC", "oc", "above_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
 
-# ---------------------------------------------------------------- timers
-group("timers")
-cap("CFL", "t_fl", "gnd", S("c_fl", "38u"), S("c_fl", "38u"), why="2.5 pF, floor near 57 us")
-nm("MFLRST", "t_fl", "run_b", "gnd", "1u", "0.45u", why="reset")
-cap("CMX", "t_mx", "gnd", S("c_mx", "66u"), S("c_mx", "66u"), why="8.2 pF, limit near 185 us")
-nm("MMXRST", "t_mx", "run_b", "gnd", "1u", "0.45u", why="reset")
-cap("CFT", "t_ft", "gnd", S("c_ft", "23u"), S("c_ft", "23u"), why="0.8 pF, filter near 10 us")
-nm("MFTRST", "t_ft", "above_b", "gnd", "1u", "0.45u", why="reset")
-nm("MDFL", "y_fl", "t_fl", "gnd", "1u", "1u", why="detector")
-nm("MDMX", "y_mx", "t_mx", "gnd", "1u", "1u", why="detector")
-nm("MDFT", "y_ft", "t_ft", "gnd", "1u", "1u", why="detector")
-pm("MYFL", "vin", "run", "y_fl", "0.45u", "0.45u", why="switch")
-pm("MYMX", "vin", "run", "y_mx", "0.45u", "0.45u", why="switch")
-pm("MYFT", "vin", "run", "y_ft", "0.45u", "0.45u", why="switch")
+# ---------------------------------------------------------------- release timer
+group("release timer",
+      "cr charges while fbh is above vref and is cleared whenever it is below, so a release needs about\n"
+      "10 us above. From there MRA's sink on d raises the limit until rel cuts the limiter's bias.\n"
+      "MCRA keeps charging after release, which holds cr at vin without a latch.")
+pm("MCRA", "vin", "pao", "crx", "1u", "4u", why="one bias unit, also holds cr once released")
+pm("MCRXOFF", "vin", "en_i", "crx", "0.45u", "0.45u", why="keeper, crx at vin while disabled")
+pm("MCRS", "crx", "above_b", "cr", "0.5u", "0.45u", why="switch")
+nm("MCRR", "cr", "above_b", "gnd", "0.5u", "0.45u", why="clears cr within 0.1 us")
+cap("CCR", "cr", "gnd", S("c_cr", "28u"), S("c_cr", "28u"), why="1.2 pF, threshold of MRA near 10 us")
+nm("MRA", "d", "cr", "gnd", "1u", S("l_ra", "10u"), why="ramp of the limit away, a few uA at release")
 
+# ---------------------------------------------------------------- arming timer
+group("arming timer",
+      "tq is preset to vin while disabled and drained by 1 to 3 nA once enabled. The soft start is armed\n"
+      "only while tq is high and cr is low, so with en high the one DC state is released whatever fbh\n"
+      "does, and a node left at zero by the solver reads as released. The drain takes 2 to 12 ms, a\n"
+      "backstop behind the fbh release.")
+pm("MTQP", "vin", "en_i", "tq", "1u", "0.45u", why="preset to vin while disabled")
+nm("MTQS", "tq", "nao", "gnd", "0.45u", S("l_tqs", "100u"), why="1/55 of the standing bias")
+cap("CTQ", "tq", "gnd", S("c_tq", "52u"), S("c_tq", "52u"), why="4 pF")
+
+# ---------------------------------------------------------------- release
 group("release")
-inv("IFL", "y_fl", "fl", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
-inv("IFT", "y_ft", "ft", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
-inv("IMX", "y_mx", "mx", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
-inv("IMXB", "mx", "mx_b")
-nand2("GR1", "fl", "ft", "r1")
-nm("MGR1K", "gr1_x", "run_b", "gnd", "0.45u", "0.45u", why="keeper, gr1_x to gnd while run is low")
-nand2("GREL", "r1", "mx_b", "rel")
+inv("IRL1", "cr", "rel_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+inv("IRL2", "rel_b", "crh")
+inv("ITQ", "tq", "tq_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+nor2("GARM", "tq_b", "crh", "armed")
+nm("MGARMK", "garm_x", "tq_b", "gnd", "0.45u", "0.45u", why="keeper, garm_x to gnd once tq has drained")
+inv("IARM", "armed", "rel")
+inv("ISS", "rel", "ss", wp="2u", wn="1u", why="drives the buffer input")
+nor2("GRUN", "en_ib", "rel", "run")
+inv("IRUN", "run", "run_b")
 
 # ---------------------------------------------------------------- write
 PORTS = [("vin", "iopin"), ("gnd", "iopin"), ("en", "ipin"), ("en_i", "opin"), ("ss", "opin"),

@@ -1,0 +1,25 @@
+* en low for 10 us under a 50 mA current sink, then high again
+.include common.inc
+vsupply vsup 0 {vdd}
+
+ven ens 0 pwl(0 1.2 20u 1.2 20.1u 0 30u 0 30.1u 1.2)
+ren ens en 1k
+xdut vin vout vref en 0 vr_ldo
+
+* 50 mA sink, resistive below 0.5 V as a real load's compliance
+bload vout 0 i = 50m * min(1, v(vout) / 0.5)
+
+.control
+* A failed operating point falls back to a transient, which measure.py refuses. Its stop is an odd
+* multiple of the ramp, because ngspice leaves every source scaled by the ramp's value at the stop for
+* each later solve.
+optran 1 1 1 100n 420u 20u
+save v(vout) v(en) v(xdut.vea) v(xdut.xopen.vg) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+tran 50n 1.1m 0 200n
+let vea = v(xdut.vea)
+let vg = v(xdut.xopen.vg)
+wrdata enable_released.txt v(vout) v(en) vea vg i(vsupply)
+.endc
+.end
