@@ -107,15 +107,18 @@ nm("MAONOFF", "nao", "en_ib", "gnd", "0.45u", "0.45u", why="switch")
 # ---------------------------------------------------------------- bias from vin
 group("limiter bias from vin",
       "While run is low the tails and mirror diodes below are held at gnd, because on leakage alone\n"
-      "they give Newton no defined operating point. A tail held at vin would turn its pair on.")
+      "they give Newton no defined operating point. A tail held at vin would turn its pair on.\n"
+      "run falls and run_b rises over about 2 us at release, so the limiter fades out. Switched in\n"
+      "nanoseconds, it kicked vref by 28 mV and fb by 10 mV through the pairs' gates, and the input\n"
+      "current stepped by 17 mA.")
 pm("MTD", "vin", "pt", "pt", "2u", "2u", why="diode of the start bias")
 res("RPT", "pt", "pt_r", "0.5u", S("l_rpt", "300u"), why="about 15 uA from vin")
 nm("MTSW", "pt_r", "run", "gnd", "1u", "0.45u", why="switch")
 pm("MTOFF", "vin", "run", "pt", "0.45u", "0.45u", why="switch")
 pm("MTR", "vin", "pt", "tr", "2u", "2u", why="reference amplifier tail, 15 uA")
 pm("MTA", "vin", "pt", "ta", "2u", "2u", why="tracking amplifier tail, 15 uA")
-nm("MTROFF", "tr", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
-nm("MTAOFF", "ta", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
+nm("MTROFF", "tr", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
+nm("MTAOFF", "ta", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
 
 # ---------------------------------------------------------------- reference
 group("reference current from vref",
@@ -125,9 +128,9 @@ pm("MR1", "tr", "vref", "ra", "4u", "2u", why="pair, 4 um x 2 um for offset")
 pm("MR2", "tr", "rb", "vr_g", "4u", "2u", why="pair, 4 um x 2 um for offset")
 nm("MR3", "ra", "ra", "gnd", "2u", "2u", why="mirror load")
 nm("MR4", "vr_g", "ra", "gnd", "2u", "2u", why="mirror load")
-nm("MRAOFF", "ra", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
+nm("MRAOFF", "ra", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 cap("CRG", "vr_g", "gnd", "20u", "20u", why="0.6 pF, dominant pole of the reference loop")
-nm("MRGOFF", "vr_g", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+nm("MRGOFF", "vr_g", "run_b", "gnd", "0.45u", "10u", why="weak switch")
 nm("MB1", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
 nm("MB2", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
 res("RB", "rb", "gnd", "0.5u", S("l_rb", "1150u"), why="2 uA timer bias")
@@ -141,8 +144,8 @@ pm("MLV1", "lv_t", "fbh", "lv_n", "8u", "1u", why="pair, weak inversion for a sh
 pm("MLV2", "lv_t", "r_tap", "gnd", "8u", "1u", why="pair, weak inversion for a sharp step")
 nm("MLVN1", "lv_n", "lv_n", "gnd", "2u", "2u", why="mirror")
 nm("MLVN2", "rp", "lv_n", "gnd", "2u", "2u", why="mirror")
-nm("MLVOFF", "lv_t", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
-nm("MLNOFF", "lv_n", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
+nm("MLVOFF", "lv_t", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
+nm("MLNOFF", "lv_n", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 
 # ---------------------------------------------------------------- isl tracking
 group("hold isl at vout and sense it",
@@ -156,9 +159,9 @@ pm("MA1", "ta", "m", "aa", S("w_a1", "4u"), "1u", ng=P.get("ng_a1", 2), why="1.2
 pm("MA2", "ta", "fbh", "sg", "2u", "1u", why="pair")
 nm("MA3", "aa", "aa", "gnd", "2u", "2u", why="mirror load")
 nm("MA4", "sg", "aa", "gnd", "2u", "2u", why="mirror load")
-nm("MAAOFF", "aa", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
+nm("MAAOFF", "aa", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 cap("CMIL", "isl", "sg", S("c_mil", "36u"), S("c_mil", "36u"), why="2 pF, Miller compensation")
-nm("MSGOFF", "sg", "run_b", "gnd", "0.5u", "0.45u", why="switch")
+nm("MSGOFF", "sg", "run_b", "gnd", "0.45u", "10u", why="weak switch")
 for i in range(12):
     nm("MS%d" % (i + 1), "isl", "sg", "gnd", S("w_ms", "20u"), S("l_ms", "5u"), ng=2,
        why="sink unit, 8 uA, 100 um2 for matching")
@@ -176,12 +179,12 @@ group("standing limit after the timeout",
 pm("MPD9", "vin", "rp", "p9", S("w_pd", "20u"), S("l_pd", "5u"), why="mirror unit, switched in at the timeout")
 pm("MSW9", "p9", "tm", "rp", "4u", "0.45u", why="switch, turns on slowly with tm")
 pm("MP9OFF", "vin", "run", "p9", "0.45u", "0.45u", why="keeper, p9 at vin while the limiter is off")
-pm("MBTM", "vin", "pb", "ntm", "0.5u", S("l_btm", "40u"), why="25 nA timeout bias")
+pm("MBTM", "vin", "pb", "ntm", "0.5u", S("l_btm", "100u"), why="10 nA timeout bias")
 nm("MTMD", "ntm", "ntm", "gnd", "1u", "4u", why="diode")
-nm("MNTOFF", "ntm", "run_b", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
-nm("MTMS", "tm", "ntm", "gnd", "1u", "4u", why="25 nA timeout sink")
-cap("CTM", "tm", "vin", S("c_tm", "47u"), S("c_tm", "47u"),
-    why="3.3 pF, tm reaches MSW9's threshold near 200 us")
+nm("MNTOFF", "ntm", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
+nm("MTMS", "tm", "ntm", "gnd", "1u", "4u", why="10 nA timeout sink")
+cap("CTM", "tm", "vin", S("c_tm", "52u"), S("c_tm", "52u"),
+    why="4 pF, tm reaches MSW9's threshold near 200 us")
 pm("MTMP", "vin", "en_i", "tm", "1u", "0.45u", why="preset to vin while disabled")
 nm("MTMH", "tm", "rel", "gnd", "0.45u", "0.45u", why="holds the end state while released")
 
@@ -192,7 +195,7 @@ group("limiter",
       "At ff_hot d sits only 0.3 V below vin, so MPO and its diodes run near weak inversion to stay saturated.")
 cap("CD", "d", "vin", S("c_d", "115u"), S("c_d", "115u"), why="22 pF, 45 mV/us ramp at 1 uA")
 pm("MDPRE", "vin", "en_i", "d", "4u", "0.45u", why="presets d within 0.5 us")
-nm("MDREL", "d", "rel", "gnd", "1u", "0.45u", why="holds d at gnd once released")
+nm("MDREL", "d", "rel", "gnd", "0.45u", S("l_rel", "80u"), why="weak, a hard pull drops vea; holds d at gnd once released")
 nm("MF", "vin", "d", "vea", S("w_f", "2u"), "0.45u", why="follower, small to keep vea light")
 
 # ---------------------------------------------------------------- comparator
@@ -206,7 +209,9 @@ nm("MC4", "oc", "ca", "gnd", "2u", "2u", why="mirror load")
 nm("MTCOFF", "tc", "en_ib", "gnd", "0.45u", "0.45u", why="keeper, idle tail to gnd")
 nm("MCAOFF", "ca", "en_ib", "gnd", "0.45u", "0.45u", why="keeper, idle diode to gnd")
 nm("MCOFF", "oc", "en_ib", "gnd", "0.5u", "0.45u", why="switch")
-inv("IOC", "oc", "above_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+nm("MOCN", "above_b", "oc", "gnd", "1u", "1u", why="second stage; oc tops out near 2 V, which an inverter would not cut")
+pm("MOCP", "vin", "pao", "above_b", "1u", "4u", why="load, one standing bias unit")
+pm("MOCOFF", "vin", "en_i", "above_b", "0.45u", "0.45u", why="keeper, above_b at vin while disabled")
 
 # ---------------------------------------------------------------- release timer
 group("release timer",
@@ -218,7 +223,7 @@ pm("MCRXOFF", "vin", "en_i", "crx", "0.45u", "0.45u", why="keeper, crx at vin wh
 pm("MCRS", "crx", "above_b", "cr", "0.5u", "0.45u", why="switch")
 nm("MCRR", "cr", "above_b", "gnd", "0.5u", "0.45u", why="clears cr within 0.1 us")
 cap("CCR", "cr", "gnd", S("c_cr", "28u"), S("c_cr", "28u"), why="1.2 pF, threshold of MRA near 10 us")
-nm("MRA", "d", "cr", "gnd", "1u", S("l_ra", "10u"), why="ramp of the limit away, a few uA at release")
+nm("MRA", "d", "cr", "gnd", "2u", S("l_ra", "5u"), why="ramp of the limit away, d near gnd before rel")
 
 # ---------------------------------------------------------------- arming timer
 group("arming timer",
@@ -232,15 +237,21 @@ cap("CTQ", "tq", "gnd", S("c_tq", "52u"), S("c_tq", "52u"), why="4 pF")
 
 # ---------------------------------------------------------------- release
 group("release")
-inv("IRL1", "cr", "rel_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
+inv("IRL1", "cr", "rel_b", wp="2u", wn="0.5u", l="1u", why="slow input node, threshold raised to give MRA time")
 inv("IRL2", "rel_b", "crh")
 inv("ITQ", "tq", "tq_b", wp="0.5u", wn="0.5u", l="1u", why="slow input node")
 nor2("GARM", "tq_b", "crh", "armed")
 nm("MGARMK", "garm_x", "tq_b", "gnd", "0.45u", "0.45u", why="keeper, garm_x to gnd once tq has drained")
 inv("IARM", "armed", "rel")
 inv("ISS", "rel", "ss", wp="2u", wn="1u", why="drives the buffer input")
-nor2("GRUN", "en_ib", "rel", "run")
-inv("IRUN", "run", "run_b")
+pm("GRUNpa", "vin", "en_ib", "grun_x", "2u", "0.45u", why="logic gate")
+pm("GRUNpb", "grun_x", "rel", "run", "2u", "0.45u", why="logic gate")
+nm("GRUNna", "run", "en_ib", "gnd", "0.45u", S("l_run", "40u"), why="long, slow fall")
+nm("GRUNnb", "run", "rel", "gnd", "0.45u", S("l_run", "40u"), why="long, slow fall")
+cap("CRUN", "run", "gnd", "16u", "16u", why="0.4 pF, run falls over about 2 us")
+pm("IRUNp", "vin", "run", "run_b", "0.45u", S("l_run", "40u"), why="long, slow rise")
+nm("IRUNn", "run_b", "run", "gnd", "0.5u", "0.45u", why="logic inverter")
+cap("CRUNB", "run_b", "gnd", "16u", "16u", why="0.4 pF, run_b rises over about 2 us")
 
 # ---------------------------------------------------------------- write
 PORTS = [("vin", "iopin"), ("gnd", "iopin"), ("en", "ipin"), ("en_i", "opin"), ("ss", "opin"),
