@@ -81,11 +81,13 @@ inv("IE1", "en_x", "e", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long
 cap("CENX", "en_x", "gnd", "8u", "8u", why="0.1 pF, sets the snap time of the loop")
 
 # ---------------------------------------------------------------- POR
-group("power-on reset")
-pm("MPOR", "vin", "gnd", "por_p", "0.45u", S("l_por", "60u"), why="weak charge, delay after vin is up")
-cap("CPOR", "por_p", "gnd", S("c_por", "20u"), S("c_por", "20u"), why="0.6 pF, holds reset to 2.5 V of a 10 us vin ramp")
-inv("IP1", "por_p", "por", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long to cut crowbar")
-inv("IP2", "por", "porb")
+group("power-on reset",
+      "por_c rides up with vin on CPOR and drains through MPOR, so the reset lasts some microseconds\n"
+      "past a fast vin ramp. At DC por_c sits at gnd, the side that a solver's starting point also\n"
+      "favours. Charged from vin instead, it held the part in reset through gmin stepping.")
+cap("CPOR", "por_c", "vin", S("c_por", "45u"), S("c_por", "45u"), why="3 pF")
+nm("MPOR", "por_c", "vin", "gnd", "0.45u", S("l_por", "300u"), why="long, 0.2 to 0.8 uA, slower than a 10 us vin ramp")
+inv("IP1", "por_c", "porb", wp="0.5u", wn="0.5u", l="1u", why="slow input node, long to cut crowbar")
 
 # ---------------------------------------------------------------- enable
 group("enable and hold")
@@ -234,7 +236,7 @@ group("arming timer",
       "backstop behind the fbh release.")
 pm("MTQP", "vin", "en_i", "tq", "1u", "0.45u", why="preset to vin while disabled")
 nm("MTQS", "tq", "nao", "gnd", "0.45u", S("l_tqs", "100u"), why="1/55 of the standing bias")
-cap("CTQ", "tq", "gnd", S("c_tq", "52u"), S("c_tq", "52u"), why="4 pF")
+cap("CTQ", "tq", "vin", S("c_tq", "52u"), S("c_tq", "52u"), why="4 pF to vin, so tq also wakes high")
 
 # ---------------------------------------------------------------- release
 group("release")
