@@ -16,8 +16,6 @@ P = {
     'w_lvt': "3.2u",
     'len_lim': "120u",
     'len_hys': "17u",
-    'c_fl': "41u",
-    'c_mx': "74u",
 }
 
 groups = []   # (title, [devices])
