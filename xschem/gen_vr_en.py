@@ -117,8 +117,8 @@ res("RPT", "pt_s", "gnd", "0.5u", S("l_rpt", "300u"), why="about 15 uA from vin"
 pm("MTOFF", "vin", "run", "pt", "0.45u", "0.45u", why="switch")
 pm("MTR", "vin", "pt", "tr", "2u", "2u", why="reference amplifier tail, 15 uA")
 pm("MTA", "vin", "pt", "ta", "2u", "2u", why="tracking amplifier tail, 15 uA")
-nm("MTROFF", "tr", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle tail to gnd")
-nm("MTAOFF", "ta", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle tail to gnd")
+nm("MTROFF", "tr", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
+nm("MTAOFF", "ta", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
 
 # ---------------------------------------------------------------- reference
 group("reference current from vref",
@@ -128,9 +128,9 @@ pm("MR1", "tr", "vref", "ra", "4u", "2u", why="pair, 4 um x 2 um for offset")
 pm("MR2", "tr", "rb", "vr_g", "4u", "2u", why="pair, 4 um x 2 um for offset")
 nm("MR3", "ra", "ra", "gnd", "2u", "2u", why="mirror load")
 nm("MR4", "vr_g", "ra", "gnd", "2u", "2u", why="mirror load")
-nm("MRAOFF", "ra", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle diode to gnd")
+nm("MRAOFF", "ra", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 cap("CRG", "vr_g", "gnd", "20u", "20u", why="0.6 pF, dominant pole of the reference loop")
-nm("MRGOFF", "vr_g", "run_b", "gnd", "0.45u", "40u", why="weak switch")
+nm("MRGOFF", "vr_g", "run_b", "gnd", "0.45u", "10u", why="weak switch")
 nm("MB1", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
 nm("MB2", "pb", "vr_g", "rb", S("w_mr", "4u"), "4u", why="same density as MREF")
 res("RB", "rb", "gnd", "0.5u", S("l_rb", "1150u"), why="2 uA timer bias")
@@ -144,8 +144,8 @@ pm("MLV1", "lv_t", "fbh", "lv_n", "8u", "1u", why="pair, weak inversion for a sh
 pm("MLV2", "lv_t", "r_tap", "gnd", "8u", "1u", why="pair, weak inversion for a sharp step")
 nm("MLVN1", "lv_n", "lv_n", "gnd", "2u", "2u", why="mirror")
 nm("MLVN2", "rp", "lv_n", "gnd", "2u", "2u", why="mirror")
-nm("MLVOFF", "lv_t", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle tail to gnd")
-nm("MLNOFF", "lv_n", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle diode to gnd")
+nm("MLVOFF", "lv_t", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle tail to gnd")
+nm("MLNOFF", "lv_n", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 
 # ---------------------------------------------------------------- isl tracking
 group("hold isl at vout and sense it",
@@ -160,9 +160,9 @@ pm("MA1", "ta", "m", "aa", S("w_a1", "4u"), "1u", ng=P.get("ng_a1", 2), why="1.2
 pm("MA2", "ta", "fbh", "sg", "2u", "1u", why="pair")
 nm("MA3", "aa", "aa", "gnd", "2u", "2u", why="mirror load")
 nm("MA4", "sg", "aa", "gnd", "2u", "2u", why="mirror load")
-nm("MAAOFF", "aa", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle diode to gnd")
+nm("MAAOFF", "aa", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 cap("CMIL", "isl", "sg", S("c_mil", "36u"), S("c_mil", "36u"), why="2 pF, Miller compensation")
-nm("MSGOFF", "sg", "run_b", "gnd", "0.45u", "40u", why="weak switch")
+nm("MSGOFF", "sg", "run_b", "gnd", "0.45u", "10u", why="weak switch")
 for i in range(12):
     nm("MS%d" % (i + 1), "isl", "sg", "gnd", S("w_ms", "20u"), S("l_ms", "5u"), ng=2,
        why="sink unit, 8 uA, 100 um2 for matching")
@@ -182,7 +182,7 @@ pm("MSW9", "p9", "tm", "rp", "4u", "0.45u", why="switch, turns on slowly with tm
 pm("MP9OFF", "vin", "run", "p9", "0.45u", "0.45u", why="keeper, p9 at vin while the limiter is off")
 pm("MBTM", "vin", "pb", "ntm", "0.5u", S("l_btm", "100u"), why="10 nA timeout bias")
 nm("MTMD", "ntm", "ntm", "gnd", "1u", "4u", why="diode")
-nm("MNTOFF", "ntm", "run_b", "gnd", "0.45u", "40u", why="weak keeper, idle diode to gnd")
+nm("MNTOFF", "ntm", "run_b", "gnd", "0.45u", "10u", why="weak keeper, idle diode to gnd")
 nm("MTMS", "tm", "ntm", "gnd", "1u", "4u", why="10 nA timeout sink")
 cap("CTM", "tm", "vin", S("c_tm", "52u"), S("c_tm", "52u"),
     why="4 pF, tm reaches MSW9's threshold near 200 us")
@@ -249,10 +249,10 @@ pm("GRUNpa", "vin", "en_ib", "grun_x", "2u", "0.45u", why="logic gate")
 pm("GRUNpb", "grun_x", "rel", "run", "2u", "0.45u", why="logic gate")
 nm("GRUNna", "run", "en_ib", "gnd", "0.45u", S("l_run", "40u"), why="long, slow fall")
 nm("GRUNnb", "run", "rel", "gnd", "0.45u", S("l_run", "40u"), why="long, slow fall")
-cap("CRUN", "run", "gnd", "23u", "23u", why="0.8 pF, run falls over about 4 us")
+cap("CRUN", "run", "gnd", "16u", "16u", why="0.4 pF, run falls over about 2 us")
 pm("IRUNp", "vin", "run", "run_b", "0.45u", S("l_run", "40u"), why="long, slow rise")
 nm("IRUNn", "run_b", "run", "gnd", "0.5u", "0.45u", why="logic inverter")
-cap("CRUNB", "run_b", "gnd", "45u", "45u", why="3 pF, run_b rises over about 12 us, after run")
+cap("CRUNB", "run_b", "gnd", "16u", "16u", why="0.4 pF, run_b rises over about 2 us")
 
 # ---------------------------------------------------------------- write
 PORTS = [("vin", "iopin"), ("gnd", "iopin"), ("en", "ipin"), ("en_i", "opin"), ("ss", "opin"),
