@@ -24,8 +24,9 @@ dc isense 0 10u 0.05u
 let ib = -i(vtail)
 wrdata shb_dc.txt ib
 
-* start-up at 10 mA
-alter @isense[dc] = 2u
+* Start up at no load, because the sense unit carries nothing until the soft start brings the gate
+* down, and its diode is held at gnd while en_i is low.
+alter @isense[dc] = 0
 tran 5n 9u
 let ib = -i(vtail)
 wrdata shb_tran.txt ib v(en_i)

@@ -2,9 +2,10 @@
 *
 * Included at the head of the .control section of every deck that starts in regulation. start.sh runs
 * the deck twice more as children: first ngspice's own op with its transient fallback off, as a user's
-* plain deck would, and only where that fails or lands out of regulation, a start-up pass from rest.
-* The deck then runs again with the child's node voltages as a .nodeset, so its second pass takes the
-* operating point by Newton with the node sets released. The children print their errors in their own
+* plain deck would, and only where that fails or lands outside the state that the deck names in
+* vr_state (regulated, or disabled with en held low), a start-up pass from rest.
+* The deck then runs again (start.cir) with the child's node voltages as a .nodeset, so its second
+* pass takes the operating point by Newton with the node sets released. The children print their errors in their own
 * logs, so a failed op costs this run nothing but the pass. Decks with pulsed sources hold them at rest
 * for the children, and the second pass reads the deck afresh. signoff writes the deck that it runs as
 * run.sp in the run's folder and sets ROOT to the project's root.
@@ -39,10 +40,10 @@ end
 
 * first pass: find the node set, then run the deck again with it
 if $?vr_started eq 0
-  shell sh $ROOT/benches/start.sh
-  echo second pass > start.cir
-  echo .include start.nodeset >> start.cir
-  echo .include run.sp >> start.cir
+  if $?vr_state eq 0
+    set vr_state = regulated
+  end
+  shell sh $ROOT/benches/start.sh $vr_state
   set vr_started
   source start.cir
   quit

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation against the
 specification. Each failing case below was fixed in the plan, and the table names the row or run
 of signoff/vesper-rail.toml that covers it. A covering row that is not met yet is listed in
-signoff/pending with its reason. Rows T1 to T9 come from simulating the first cut, and U1 to U5 from
-reading the revised plan.
+signoff/pending with its reason. Rows T1 to T9 come from simulating the first cut, U1 to U5 from
+reading the revised plan, V1 to V13 from running the revision as a user would, and W1 to W5 from
+reading the plan that followed.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +182,93 @@ reading the revised plan.
      - moderate
      - I_dyn enters before the clamp. The clamp gates' kick into nmax, which lifted the tail 13 to 19 % over its clamped level, is held by 8 pF on nmax (doc/failures.md, attempt 3).
      - row tail_peak
+   * - V1
+     - ss_cold, 50 mA to 0, 1 ms at rest, then 0 to 50 mA: the loop winds vea up to 2.77 V and the wake-up pulls vout to 2.401 V.
+     - serious
+     - vr_aw: a replica of one pass unit sets a clamp on vea near the no-load gate, and the clamp's current drains vout through a 1:1000 mirror. vea now rises 0.19 to 0.29 V, not 1.3 V. The row is not met yet (2.422 V at ss_cold), because a 0 to 50 mA step from rest undershoots 72 mV there even without wind-up.
+     - row step_rest_vout_min (bench step_rest), pending with its figures
+   * - V2
+     - Enable into a 50 mA current sink: the timeout releases with vout at 1.73 V and the input current steps to 256 mA at tt.
+     - serious
+     - vr_en has no latch. The limit ramps away about 10 us after fbh passes vref, and at the 200 us timeout it ramps to a standing limit of about 9/8 I_ss, held until fbh passes vref.
+     - rows enable_sink_inrush, enable_sink_end, enable_sink_settle and the same for enable_sink_reen, every corner
+   * - V3
+     - A plain deck at tt and 3 mA with gear and reltol=1e-4 takes ngspice's 10 us snapshot as its operating point.
+     - serious
+     - Switches hold every bias line and mirror node of vr_shb, vr_ea, vr_buf, vr_en and vr_aw while disabled, vr_en has one DC state with en high, and no bench uses rshunt. The plain op converges in 46 of 50 cases with a current sink and 48 of 50 with a resistor. The benches start from ngspice's own op, with the start-up pass only where it fails.
+     - rows op_vout, op_sweep_min and op_sweep_max (bench op); tests/test_start.py
+   * - V4
+     - The enable reader settles against the output's own last sample, so a dead or hung output passes.
+     - serious
+     - Settling is judged against 2.45 to 2.55 V, a run that never enters the band fails, and the shb reader refuses a bias that never rises.
+     - rows enable_end, enable_reen_end, enable_vinramp_end; tests/test_readers.py
+   * - V5
+     - MDK sinks only 20% over MDC's current, near 4 sigma.
+     - moderate
+     - MDS and MDC at 4/4 um, MDK at 1.75 units: 55 to 66% at the five corners (doc/failures.md).
+     - row gain_margin_samples (8 samples at 1 and 3 mA, ss_cold and ff_hot)
+   * - V6
+     - The clamp takes over at 18.5 mA at ff_hot, where no loop or hold load runs.
+     - moderate
+     - Loop and hold loads at 18 and 20 mA.
+     - rows pm_clamp_onset, gain_margin, hold_ring and hold_ring_late
+   * - V7
+     - The whole signoff run takes 60.6 min, 18.4 of them in one oscillating faulted run.
+     - moderate
+     - Benches from a plain op, the fault aimed at one load of the loop.
+     - whole signoff run time in the README; row gain_margin_10ma for the fault
+   * - V8
+     - hold_ring passes a sustained 2.4 MHz ring of 0.5 mV.
+     - minor
+     - A floor of 0.05 mV on the ring left in the last third of each window.
+     - row hold_ring_late; tests/test_readers.py
+   * - V9
+     - shutdown_current misses its stretch row and is not listed.
+     - minor
+     - Listed with its figure.
+     - signoff/pending
+   * - V10
+     - Eight bench readers have no test with a known answer or a broken input.
+     - minor
+     - Tests for every reader.
+     - tests/test_readers.py, tests/test_measure.py, tests/test_buffer.py, tests/test_step_rest.py
+   * - V11
+     - Size comments disagree with the devices.
+     - minor
+     - Corrected in the generators and vr_ea.sch. The leaves are not yet redrawn for reading (signoff/pending).
+     - reading
+   * - V12
+     - .ci/run installs packages with the first python3 on PATH, which may refuse pip.
+     - minor
+     - make builds a virtual environment under build/ and puts it first on PATH.
+     - .ci/run on a clean clone
+   * - V13
+     - en low for 20 us under 50 Ohm costs 121 us of regulation; a supply dip gives 352 mA on recovery.
+     - note
+     - To be stated in the datasheet.
+     - datasheet (signoff/pending)
+   * - W1
+     - vdd_d absent: the level shifters can pick any tap.
+     - serious
+     - A vin-domain detector of vdd_d forces the code-0 side. Not built yet.
+     - bench op with vdd_d at 0 (signoff/pending, trim)
+   * - W2
+     - The trim step was 1/16 unit, 3.26 mV, not 1.56 mV.
+     - serious
+     - 32 segments of 1/32 unit, 1.63 mV steps. Not built yet.
+     - bench trim (signoff/pending, trim)
+   * - W3
+     - I_ss at 51 mA into a 50 mA sink leaves Cout near 0.19 V at the timeout, and any full release then draws 130 to 210 mA.
+     - serious
+     - Standing limit at about 9/8 I_ss after the timeout, held until fbh passes vref. The bench's sink has compliance below 0.5 V.
+     - rows enable_sink_inrush and enable_sink_reen_inrush
+   * - W4
+     - Every hold kick pulls vout down, so no bench shows the drain path's stability.
+     - moderate
+     - Kicks of at least 1 mA, and at 0 to 1 mA also 1 mA for 1 us into vout.
+     - rows hold_ring and hold_ring_late at 0, 0.3 and 1 mA
+   * - W5
+     - A zc comparator with hysteresis gives three DC solutions.
+     - minor
+     - zc stays continuous.
+     - rows op_vout at 3 mA

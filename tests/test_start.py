@@ -29,6 +29,7 @@ def test_op_in_regulation_needs_no_pass(tmp_path):
     assert code == 0, log
     assert (tmp_path / "start.txt").read_text().split()[0] == "op"
     assert not (tmp_path / "pass.log").exists()
+    assert "rshunt" not in (tmp_path / "start.cir").read_text()
     assert "Circuit: second pass" in log
     assert "Transient op started" not in log
     assert node_set(tmp_path) == {"vsup": pytest.approx(3.0, abs=1e-9), "vout": pytest.approx(2.5, abs=1e-6)}
@@ -43,6 +44,7 @@ def test_out_of_regulation_takes_the_start_up_pass(tmp_path):
     assert words[0] == "pass"
     assert float(words[1]) == pytest.approx(2.0, abs=1e-6)
     assert "skipped by 'uic'" in (tmp_path / "pass.log").read_text()
+    assert ".options rshunt=1e12" in (tmp_path / "start.cir").read_text()
     assert "Circuit: second pass" in log
     assert "Transient op started" not in log
     assert float((tmp_path / "op_vout.txt").read_text()) == pytest.approx(2.0, abs=1e-6)

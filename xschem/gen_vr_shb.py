@@ -79,7 +79,7 @@ mos("p", "MOFFSUM", c * COL, ROW, "sum", "en_i", "vin", ("1u", "0.45u"), "switch
 mos("n", "MOFFCH", c * COL, 2 * ROW, "chain", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFCS", c * COL, 3 * ROW, "csrc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFTS", c * COL, 4 * ROW, "tsrc", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
-mos("n", "MOFFT", c * COL, 5 * ROW, "tail", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
+mos("p", "MOFFT", c * COL, 5 * ROW, "tail", "en_i", "vin", ("1u", "0.45u"), "switch, minimum, to vin so the pair is off against the vea pull-up")
 mos("p", "MOFFDQ", c * COL + 100, 0, "dq", "en_i", "vin", ("1u", "0.45u"), "switch, minimum")
 mos("n", "MOFFDY", c * COL + 100, ROW, "dy", "en_b", "gnd", ("1u", "0.45u"), "switch, minimum")
 mos("p", "MOFFZC", c * COL + 100, 2 * ROW, "zc", "en_i", "vin", ("1u", "0.45u"), "switch, minimum, M_Z off")

@@ -15,7 +15,7 @@ T {switch, minimum} 3120 250 0 0 0.15 0.15 {}
 T {switch, minimum} 3120 450 0 0 0.15 0.15 {}
 T {switch, minimum} 3120 650 0 0 0.15 0.15 {}
 T {switch, minimum} 3120 850 0 0 0.15 0.15 {}
-T {switch, minimum} 3120 1050 0 0 0.15 0.15 {}
+T {switch, minimum, to vin so the pair is off against the vea pull-up} 3120 1050 0 0 0.15 0.15 {}
 T {switch, minimum} 3220 50 0 0 0.15 0.15 {}
 T {switch, minimum} 3220 250 0 0 0.15 0.15 {}
 T {switch, minimum, M_Z off} 3220 450 0 0 0.15 0.15 {}
@@ -184,11 +184,11 @@ C {lab_pin.sym} 3220 770 0 1 {name=p49 lab=tsrc}
 C {lab_pin.sym} 3180 800 0 0 {name=p50 lab=en_b}
 C {lab_pin.sym} 3220 830 0 1 {name=p51 lab=gnd}
 C {lab_pin.sym} 3220 800 0 1 {name=p52 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1000 0 0 {name=MOFFT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 970 0 1 {name=p53 lab=tail}
-C {lab_pin.sym} 3180 1000 0 0 {name=p54 lab=en_b}
-C {lab_pin.sym} 3220 1030 0 1 {name=p55 lab=gnd}
-C {lab_pin.sym} 3220 1000 0 1 {name=p56 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MOFFT l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 970 0 1 {name=p53 lab=vin}
+C {lab_pin.sym} 3180 1000 0 0 {name=p54 lab=en_i}
+C {lab_pin.sym} 3220 1030 0 1 {name=p55 lab=tail}
+C {lab_pin.sym} 3220 1000 0 1 {name=p56 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MOFFDQ l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 1 {name=p57 lab=vin}
 C {lab_pin.sym} 3280 0 0 0 {name=p58 lab=en_i}

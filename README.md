@@ -114,18 +114,20 @@ parts of the specification that are not built, are listed with their reasons in 
 | Block | What it does |
 |---|---|
 | vr_ea | NMOS pair (fb on the diode side) with a PMOS mirror in weak inversion |
-| vr_shb | self-biased PTAT/R reference with start-up, I_min 1.5 uA at tt (1.07 uA at ss_cold), I_ada = I_load/5000 from one pass unit through a 270 kHz filter, a one-way I_dyn from 1 pF on vg that passes only the falling-gate current above a 0.125 uA threshold, the I_max clamp (4 uA at tt, shaped against temperature, its gate line held by 8 pF and lifted on the enable edge by 2.7 pF), a quarter of I_ada into zc, and 1 uA for the buffer |
+| vr_shb | self-biased PTAT/R reference with start-up, I_min 1.5 uA at tt (1.07 uA at ss_cold), I_ada = I_load/5000 from one pass unit through a 270 kHz filter, a one-way I_dyn from 1.5 pF on vg that passes only the falling-gate current above a 0.375 uA threshold (MDK sinks 1.55 to 1.66 times MDC's current at rest), the I_max clamp (4 uA at tt, shaped against temperature, its gate line held by 8 pF and lifted on the enable edge by 2.7 pF), a quarter of I_ada into zc, and 1 uA for the buffer |
 | vr_comp | R_Z of 0.33 MOhm rppd facing vea, C_Z 20 pF returned to vin, then 5.7 MOhm rhigh shunted by M_Z, a PMOS at vin whose gate is its replica's (zc), so R_Z falls smoothly from about 6 MOhm at no load to 0.36 MOhm at 50 mA |
 | vr_buf | super source follower with a coupled class-AB push, pull-down capped while ss is high and released over a few microseconds |
 | vr_pass | 5000 units of 4/0.45 um, one unit for isns, eight for isl |
 | vr_fb | 100 rppd units of 5 kOhm (52 above fb, fbh two units above fb), Cff 0.1 pF, 0.25 MOhm bleed |
-| vr_en | EN input with hysteresis, power-on reset, armed-at-wake latch, 60 mA limit from vref over rppd, release after 40 us and 10 us of fbh above vref, or at 200 us |
+| vr_en | EN input with hysteresis, power-on reset, an arming timer instead of a latch (armed while it drains, 2 to 12 ms after enable, and released as its only DC state), 60 mA limit from vref over rppd, ramped away about 10 us after fbh passes vref, and a standing limit of about 9/8 I_ss from the 200 us timeout until fbh passes |
+| vr_aw | anti-windup clamp: a replica of one pass unit near the no-load current holds vea within 0.2 to 0.3 V of its rest level after an unload, and the clamp's current, mirrored 1000 times, drains vout |
 
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
 gain. At tt the loop bench gave 68.6 to 80.2 degrees and at least 19.6 dB of gain margin from no load to 50 mA
 (the whole signoff run above, schematic). vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py
-scripts beside them, so edit the script rather than the schematic.
+scripts beside them, so edit the script rather than the schematic. vr_aw is drawn by hand. While en is
+low, switches hold every bias line and mirror node at its off rail.
 
 ## Pins
 
@@ -139,14 +141,17 @@ scripts beside them, so edit the script rather than the schematic.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with the packages of
-requirements.txt, and `signoff`, the sign-off command of this machine, which runs every bench at every
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with its venv module, and
+`signoff`, the sign-off command of this machine, which runs every bench at every
 corner and judges each figure against the specification's limits. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+make installs the packages of requirements.txt into a virtual environment under build/venv and puts it
+first on PATH, so `make sim` and `make check` need no other set-up.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the load step and the DC bench at the typical corner |
+| `make test` | the tests of the bench readers and of the operating-point scripts |
 | `make check` | what CI runs: netlists, `signoff run` on each configuration in signoff/, the open items, and the measurement tests |
 
 `make netlist` alone writes the leaf netlists to build/netlist from the xschem schematics. Two targets
@@ -160,7 +165,7 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| benches/ | ngspice testbenches; start.inc, the start-up pass (backward Euler, from rest) from which each bench that starts from a DC operating point takes it by Newton; measure.py, which reads their results; crossing.toml, the crossing corners |
+| benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation its operating point, from ngspice's own op or, where that fails, from a start-up pass from rest; measure.py, which reads their results; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
-| tests/ | tests of measure.py and start.inc, with their cases; tests/faults/ holds the planted faults |
+| tests/ | tests of measure.py, start.inc and start.sh, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

@@ -287,3 +287,89 @@ enable_reen at tt gave 23.9 mA of inrush (12 to 17 mA without the slip) against 
 other enable benches start from a latch armed by power-on, so no row catches it. From 2.43 V the loop
 recovers the last 70 mV without the limit's help. The fault stays pending (fault_logic) until a bench
 re-enables from a discharged output, where the missing limit shows.
+
+## Plain operating point of vr_ldo
+
+A plain deck of vr_ldo (ngspice's own op, no node set, no rshunt, an ideal current sink) failed in 27
+of 50 cases (five corners, 0, 0.1, 3, 10 and 50 mA, default tolerances and gear with reltol=1e-4). With
+vr_en replaced by an ideal stub (en_i high, ss low) only ss_cold at 3 mA failed, and with the gate
+buffer also ideal nothing failed at ss_cold from 2 to 3.5 mA. Shorting the adaptive filter's rhigh,
+making the compensation resistors ideal, an ideal PTAT core, ideal divider resistors and three buffer
+variants each moved the failures to other cases instead of removing them. A DC sweep of the load at
+ss_cold from 1 to 6 mA, from a converged point, was smooth, so the DC problem has one solution there
+and the failures were Newton's path, not a fold. With a current sink, op at tt and 1 mA also converged
+to vout = -19.7 V, a second solution far below ground, so every bench checks that its operating point
+is in regulation.
+
+vr_en was rebuilt without a latch (next note). The plain op then fails in 4 of 50 cases with a current
+sink (ss_cold at 0.1 mA and ff_hot at 50 mA, both tolerance sets) and in 2 of 50 with a resistive load
+(ss_cold at 0.1 mA). The ss_cold case follows vr_aw's clamp device MC on vea: without MC it converges.
+These cases keep the start-up pass, as below, and stand in signoff/pending.
+
+## Start-up pass only where op fails
+
+The benches were to try ngspice's op first and run the start-up pass only where it failed, in one
+ngspice run. Every way of doing that in one run printed an ngspice error, which voids the run:
+- op with its transient fallback cut to a 10 ns snapshot: "Transient op failed, timestep too small";
+- the fallback as a 100 ns ramp: the same;
+- the fallback as the start-up pass itself (20 us ramp, backward Euler): the fallback first solves the
+  circuit with every source at zero, and that solve ended in NaN at vin;
+- op with the fallback off: "The operating point could not be simulated successfully".
+benches/start.sh now runs the deck twice more as child processes, whose errors stay in their own logs:
+first the plain op with the fallback off, and only where it fails or lands out of regulation, the
+start-up pass from rest. The deck's second pass takes its operating point by Newton from the child's
+node voltages. A loop run at tt and 10 mA went from about 60 s to 6 s. start.txt in each run's folder
+says which way the node set came.
+
+## Dynamic branch's one-way margin
+
+MDK's sink over MDC's copy of the sense diode, both held at 0.3 V on dy, was 1.12 at tt, 1.13 at
+ss_cold, 1.17 at ss_hot, 1.07 at ff_cold and 1.13 at ff_hot, less than the 20% expected, because MDC
+sits at nearly all of vin against the diode's 0.7 V. MDS and MDC at 4/4 um instead of 4/1 um cut the
+excess, and MDK went from 1.25 to 1.75 core units: 1.61, 1.60, 1.66, 1.55 and 1.62. C_dyn went from 1 to
+1.5 pF so that the higher threshold (0.375 uA above rest) still lets a falling gate through. The
+undershoot at ss_hot moved from 52.5 to 53.3 mV.
+
+## vr_en without a latch
+
+- Newton could not reach the released state of the first rebuild, whose release timer followed fbh.
+  Deleting single devices gave mixed results. The arming timer now returns to vin and drains to gnd,
+  so its only DC rest with en high is released, whatever fbh does.
+- The fbh comparator's output reached only about 1.9 V, and its inverter drew 5.8 uA at ff_hot. An
+  NMOS second stage with a standing-bias load brings vr_en's released draw to 0.94 uA or less.
+- Switching the limiter off hard kicked vref by up to 28 mV and fb by 10 mV through the pairs' gates,
+  and the input current stepped by about 17 mA at tt under a 50 mA sink. A ramp on d ahead of the
+  release, a weak hold on d, slower run edges and weaker keepers leave about 8 mA. Slower edges still
+  and keepers of 0.45/40 um cut it to 3 mA but gave "timestep too small" at the en edge in 5 of 35 runs,
+  so they were reverted.
+- The kit resistor model reported runaway iterates on the start-bias resistor and on the isl sense
+  divider, held only by 3.8 MOhm and a weak switch. The resistor now sits below its switch, and
+  switches hold isl and the divider at vin while the limiter is off.
+- The power-on reset node, charged by about 1 uA, was held low by gmin stepping, which kept the part
+  in reset with the pass off (13 of 50 plain ops failed). Its capacitor now returns to vin.
+
+## vr_aw and the wake-up from rest
+
+- The replica loop first took its current from its own follower, which leaves a state with no current.
+  At ss_cold the start-up ended there (gr at vin) and the run had no value. A separate copy of the
+  buffer bias now feeds it.
+- The bias mirror gave 1/77 instead of 1/200 (MNB 10/1 um against MNS 0.5/10 um), so the clamp sat
+  9 mV above the no-load gate and the drain idled at 5.4 uA at ff_hot. MNB is 20/1 um and MNS 0.45/20 um.
+- MC's body on vea put the clamp below the no-load gate, and the plain op at ss_cold and 0.1 mA found a
+  second solution at vout = 2.610 V with the drain on. The body stays at vin.
+- step_rest_vout_min, three attempts at ss_cold: as built 2.4218 V; MC four times MCR 2.4224 V; a
+  standing pull-down to raise the pass's rest current 2.4235 V with iq at 42.7 uA at tt (row at most
+  40). vr_aw holds vea within 0.19 to 0.29 V of its rest level (1.3 V of wind-up before), but a 0 to
+  50 mA step from the settled no-load state without vr_aw already undershoots 59 mV at tt and 72 mV at
+  ss_cold, and from 1 mA at ss_cold the output reaches only 2.442 V. The row waits on the loop's
+  light-load step response and stands in signoff/pending with these figures.
+
+## Bench readers
+
+- The hold bench's first window ended at the lift kick's half height, so its last third took in 50 ns
+  of the lift's edge (ring_late 9.9e-3 mV at tt and 1 mA). Each window now ends one kick's width
+  before the next kick.
+- signoff took 2.75e-5 mV of late ring against a 0.05 mV row for a missing unit prefix. The hold bench
+  lists ring_late_mv as printed.
+- A kick's direction judged from vout's excursions failed on a lightly damped ring (0.988 against
+  0.995 mV). It is judged from vout's change at the kick's end.
