@@ -13,8 +13,8 @@ iload vout 0 pwl(0 50m 20u 50m 20.3u 0 1.02m 0 1.0203m 50m)
 
 .control
 * The start-up pass enables at no load and only then ramps the sink to 50 mA, because a 50 mA
-* sink on an output still at 0 V pulls it below ground. The second pass reads the deck afresh.
-if $?vr_started eq 0
+* sink on an output still at 0 V pulls it below ground. The op and the second pass start at 50 mA.
+if $?vr_pass
   alter @iload[pwl] = [ 0 0 100u 0 300u 50m 1 50m ]
 end
 .include start.inc

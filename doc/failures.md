@@ -373,3 +373,20 @@ undershoot at ss_hot moved from 52.5 to 53.3 mV.
   lists ring_late_mv as printed.
 - A kick's direction judged from vout's excursions failed on a lightly damped ring (0.988 against
   0.995 mV). It is judged from vout's change at the kick's end.
+
+## Off-state switches
+
+- The first off-state switch on the pair's tail held it at gnd. vr_en holds vea near vin while disabled,
+  so the pair's vref side then conducted from vea into the switch, and the input current with en low
+  was 43 to 66 uA at 105 C (shutdown_current, whole signoff run of commit 4eb7c6b). The tail is now held
+  at vin, which turns both sides of the pair off, and the bench reads 0.29 uA at tt and 105 C again.
+- The switch that holds isns at gnd while disabled means that the adaptive filter (2 MOhm rhigh and
+  0.3 pF) charges from zero after en_i rises. The shb bench started the bias with 10 mA of sense current
+  already flowing while disabled, which the regulator never does, because the pass is off until the
+  soft start brings the gate down. At ss_cold I_B then took about 8 us to settle and the reader
+  refused the run. The bench now starts the bias at no load: 2.03 to 2.69 us over the five corners.
+
+## Release under a current sink at ff_cold
+
+With vr_shb's off-state switches in place, enable_sink at ff_cold stopped at 166 us, near the release,
+with timestep too small at vin. A largest step of 100 ns instead of 200 ns runs it through.
