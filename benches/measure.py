@@ -714,6 +714,8 @@ def bench_op(folder, sweep_points=101, sweep_stop=50e-3):
         figures["vout_min_v"] = float(vout.min())
         figures["vout_max_v"] = float(vout.max())
     return figures
+
+
 def bench_step_rest(folder, settle=5e-6, after=50e-6):
     """Overshoot after the unload, and the output's least value through the wake-up, each against
     the level that held for settle seconds before its edge. The load column gives both edges."""

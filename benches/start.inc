@@ -3,9 +3,9 @@
 * Included at the head of the .control section of every deck that starts in regulation. start.sh runs
 * the deck twice more as children: first ngspice's own op with its transient fallback off, as a user's
 * plain deck would, and only where that fails or lands outside the state that the deck names in
-* vr_state (regulated, or disabled with en held low), a start-up pass from rest.
-* The deck then runs again (start.cir) with the child's node voltages as a .nodeset, so its second
-* pass takes the operating point by Newton with the node sets released. The children print their errors in their own
+* vr_state (regulated, or disabled with en held low), a start-up pass from rest. The deck then runs
+* again (start.cir) with the child's node voltages as a .nodeset, so its second pass takes the
+* operating point by Newton with the node sets released. The children print their errors in their own
 * logs, so a failed op costs this run nothing but the pass. Decks with pulsed sources hold them at rest
 * for the children, and the second pass reads the deck afresh. signoff writes the deck that it runs as
 * run.sp in the run's folder and sets ROOT to the project's root.
