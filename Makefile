@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 
-# schematics typed out by their generators
+# vr_fb, the one schematic typed out by its generator
 xschem/%.sch: xschem/gen_%.py
 	python3 $<
 

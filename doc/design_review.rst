@@ -235,8 +235,8 @@ reading the plan that followed.
    * - V11
      - Size comments disagree with the devices.
      - minor
-     - Corrected in the generators and vr_ea.sch. The leaves are not yet redrawn for reading (signoff/pending).
-     - reading
+     - Corrected in vr_ea.sch and in vr_en, vr_shb and vr_buf, which are now drawn in xschem for reading with each size's reason beside its device. Their generators are deleted.
+     - netlists of the drawn leaves compared device by device with those of the generators (0 differences), then read against their reasons
    * - V12
      - .ci/run installs packages with the first python3 on PATH, which may refuse pip.
      - minor

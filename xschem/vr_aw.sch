@@ -7,7 +7,7 @@ E {}
 T {Anti-windup clamp and overshoot drain} -160 -720 0 0 0.4 0.4 {}
 T {MR is one pass unit held at I_c by the loop through MFR, so gr is the gate voltage at which a unit carries I_c, and x is the vea that puts vg there.} -160 -650 0 0 0.2 0.2 {}
 T {MC starts to conduct once vea passes x, and then takes the amplifier's own output current, which MN2 repeats 1000 times on vout.} -160 -625 0 0 0.2 0.2 {}
-T {At rest vea sits 30 to 90 mV below x, so MC carries under 0.6 nA and MN2 under 0.6 uA.} -160 -600 0 0 0.2 0.2 {}
+T {At rest vea sits 30 to 90 mV below x, so MC carries under 0.6 nA, which RND takes, and MN2 stays off.} -160 -600 0 0 0.2 0.2 {}
 T {Keep gr above the no-load gate. A clamp below it gives a second operating point with vout high and the drain on.} -160 -575 0 0 0.2 0.2 {}
 C {iopin.sym} -160 -500 0 0 {name=p1 lab=vin}
 C {iopin.sym} -160 300 0 0 {name=p2 lab=gnd}
@@ -97,6 +97,11 @@ N 670 20 860 20 {lab=nd}
 N 860 20 860 100 {lab=nd}
 N 860 100 880 100 {lab=nd}
 C {lab_pin.sym} 860 20 0 1 {name=l39 lab=nd}
+N 760 20 760 70 {lab=nd}
+C {sg13g2_pr/rhigh.sym} 760 100 0 0 {name=RND w=0.5e-6 l=3680e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {10 MOhm} 775 85 0 0 0.2 0.2 {}
+N 760 130 760 300 {lab=gnd}
+T {RND holds nd far above gmin while MC carries only picoamperes, so op converges. MN1 turns on above 30 to 60 nA.} 440 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN2 l=1u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1000 times MN1, 0.14 to 0.23 mA at a 45 mV overshoot} 940 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 100 0 1 {name=l9 lab=gnd}

@@ -174,9 +174,9 @@ from rest instead (signoff/pending, start_pass).
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
 gain. At tt the loop bench gave 68.6 to 80.2 degrees and at least 19.6 dB of gain margin from no load to 50 mA
-(the whole signoff run above, schematic). vr_shb, vr_buf, vr_en and vr_fb are typed out by the gen_*.py
-scripts beside them, so edit the script rather than the schematic. vr_aw is drawn by hand. While en is
-low, switches hold every bias line and mirror node at its off rail.
+(the whole signoff run above, schematic). Every leaf is a schematic drawn in xschem, with each size's
+reason beside its device, except vr_fb, a regular string that gen_vr_fb.py writes, so edit that script
+rather than vr_fb.sch. While en is low, switches hold every bias line and mirror node at its off rail.
 
 ## Pins
 

@@ -304,7 +304,16 @@ is in regulation.
 vr_en was rebuilt without a latch (next note). The plain op then fails in 4 of 50 cases with a current
 sink (ss_cold at 0.1 mA and ff_hot at 50 mA, both tolerance sets) and in 2 of 50 with a resistive load
 (ss_cold at 0.1 mA). The ss_cold case follows vr_aw's clamp device MC on vea: without MC it converges.
-These cases keep the start-up pass, as below, and stand in signoff/pending.
+With MC's drain taken to gnd instead of the mirror diode MN1 every case converged, so the cause was the
+node nd between them. At rest MC carries picoamperes, so the diode's conductance on nd was of the order
+of gmin, and each step of ngspice's gmin stepping moved nd, and through MN2's gain of 1000 the load on
+vout, by far more than Newton could follow. A second set of plain ops, with the supply at the other end
+of the range at six corners and seven loads from 0 to 50 mA, failed in 10 of 84 cases. RND, 10 MOhm of rhigh from nd to gnd,
+holds nd at a few millivolts while MC is idle, and MN1 only turns on above 30 to 60 nA. The plain op
+then converges in all 50 cases with a current sink, all 50 with a resistor, all 84 of the second set,
+and the load sweep runs from 0 to 50 mA at every corner without a fallback. 1 MOhm failed at ff_hot and
+50 mA and a long NMOS sink in place of the resistor failed 2 of the 84. The drain now starts later, so
+step_rest at ss_cold went from 2.4218 to 2.4149 V (still pending).
 
 ## Start-up pass only where op fails
 
