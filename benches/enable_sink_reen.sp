@@ -1,7 +1,6 @@
 * en low for 10 us under a 50 mA current sink, then high again
 .include common.inc
-* flat at vdd; the start-up pass of start.inc ramps it from 0
-vsupply vsup 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vsupply vsup 0 dc {vdd}
 
 ven ens 0 pwl(0 1.2 20u 1.2 20.1u 0 30u 0 30.1u 1.2)
 ren ens en 1k
@@ -10,14 +9,7 @@ xdut vin vout vref en 0 vr_ldo
 * 50 mA sink, resistive below 0.5 V as a real load's compliance
 bload vout 0 i = 50m * min(1, v(vout) / 0.5)
 
-* start-up pass length
-.csparam start_stop = 420u
-
 .control
-* en is held high for start.inc's runs, and the second pass reads the deck afresh.
-if $?vr_started eq 0
-  alter @ven[pwl] = [ 0 1.2 1 1.2 ]
-end
 .include start.inc
 * Second pass. Should Newton and gmin stepping fail, ngspice falls back to a transient, which
 * measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice leaves every source

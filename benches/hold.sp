@@ -1,7 +1,6 @@
 * held regulation at iload, kicked by short current pulses on vout
 .include common.inc
-* flat at vdd; the start-up pass of start.inc ramps it from 0
-vsupply vsup 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vsupply vsup 0 dc {vdd}
 .param iload=10m
 
 ven ens 0 1.2
@@ -35,19 +34,10 @@ ikick vout 0 pwl(0 0 10u 0 10.1u {kick} 11u {kick} 11.1u 0
 .csparam stop = {lift > 0 ? second + span : span}
 .csparam maxstep = {iload < 2m ? 50n : 14n}
 
-* Start-up pass length. At no load the soft start's 30 mV overshoot drains through the divider's
-* 15 uA, and the loop settles after about 3.5 ms at ss_cold; from an earlier state the second pass's
-* Newton does not reach the DC point.
-.csparam start_stop = {iload < 50u ? 5m : iload < 0.5m ? 1m : 420u}
-
 .control
-* The start-up pass holds the kick at zero; the second pass reads the deck afresh.
-if $?vr_started eq 0
-  alter @ikick[pwl] = [ 0 0 1 0 ]
-end
 .include start.inc
-* Second pass. Should Newton and gmin stepping fail from the start-up's state, ngspice falls back to a
-* transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
+* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
+* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
 * leaves every source scaled by the ramp's value at the stop for each later solve.
 optran 1 1 1 100n 420u 20u
 save v(vout) v(xdut.xopen.vg) v(xdut.vea) v(xdut.xopen.zc) i(vsupply)

@@ -296,7 +296,10 @@ def check_regulation(folder, analyses=1):
 
 
 def check_operating_point(folder):
-    """Refuse a run whose operating point is the end of ngspice's transient fallback."""
+    """Refuse a run whose op failed in start.sh's child or came from ngspice's transient fallback."""
+    start = folder / "start.txt"
+    if start.is_file() and start.read_text().startswith("failed"):
+        raise MeasureError(f"{start}: {start.read_text().strip()}")
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no simulator log")
@@ -680,8 +683,8 @@ def bench_shb(folder, units=5000):
 def bench_op(folder, sweep_points=101, sweep_stop=50e-3):
     """ngspice's own operating point of a plain deck, and the least and greatest vout of its load sweep.
 
-    The deck has no start-up pass, so a transient fallback anywhere in its log, at the op or at any
-    point of the sweep, fails the run.
+    The deck takes its op as a user's deck would, without start.inc, so a transient fallback anywhere
+    in its log, at the op or at any point of the sweep, fails the run.
     """
     log = folder / "run.log"
     if not log.is_file():

@@ -1,7 +1,6 @@
 * supply rejection at iload
 .include common.inc
-* flat at vdd; the start-up pass of start.inc ramps it from 0
-vsupply vsup 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vsupply vsup 0 dc {vdd}
 .param iload=50m
 
 ven ens 0 1.2
@@ -10,15 +9,10 @@ xdut vin vout vref en 0 vr_ldo
 * resistive load, iload at 2.5 V
 rload vout 0 {2.5 / max(iload, 1n)}
 
-* Start-up pass length. At no load the soft start's 30 mV overshoot drains through the divider's
-* 15 uA, and the loop settles after about 3.5 ms at ss_cold; from an earlier state the second pass's
-* Newton does not reach the DC point.
-.csparam start_stop = {iload < 50u ? 5m : iload < 0.5m ? 1m : 420u}
-
 .control
 .include start.inc
-* Second pass. Should Newton and gmin stepping fail from the start-up's state, ngspice falls back to a
-* transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
+* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
+* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
 * leaves every source scaled by the ramp's value at the stop for each later solve.
 optran 1 1 1 100n 420u 20u
 save v(vout) v(vin)

@@ -1,24 +1,16 @@
 * load step 1 to 50 mA and back, 300 ns edges
 .include common.inc
-* flat at vdd; the start-up pass of start.inc ramps it from 0
-vsupply vsup 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vsupply vsup 0 dc {vdd}
 
 ven ens 0 1.2
 ren ens en 1k
 xdut vin vout vref en 0 vr_ldo
 iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
 
-* start-up pass length
-.csparam start_stop = 420u
-
 .control
-* The start-up pass holds the load at its rest value; the second pass reads the deck afresh.
-if $?vr_started eq 0
-  alter @iload[pwl] = [ 0 1m 1 1m ]
-end
 .include start.inc
-* Second pass. Should Newton and gmin stepping fail from the start-up's state, ngspice falls back to a
-* transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
+* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
+* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
 * leaves every source scaled by the ramp's value at the stop for each later solve.
 optran 1 1 1 100n 420u 20u
 save v(vout) v(xdut.vea)

@@ -195,7 +195,7 @@ reading the plan that followed.
    * - V3
      - A plain deck at tt and 3 mA with gear and reltol=1e-4 takes ngspice's 10 us snapshot as its operating point.
      - serious
-     - Switches hold every bias line and mirror node of vr_shb, vr_ea, vr_buf, vr_en and vr_aw while disabled, vr_en has one DC state with en high, and no bench uses rshunt. The plain op converges in 46 of 50 cases with a current sink and 48 of 50 with a resistor. The benches start from ngspice's own op, with the start-up pass only where it fails.
+     - Switches hold every bias line and mirror node of vr_shb, vr_ea, vr_buf, vr_en and vr_aw while disabled, vr_en has one DC state with en high, and no bench uses rshunt. A 10 MOhm resistor holds vr_aw's mirror node, whose picoampere idle current left it at the mercy of gmin stepping. The plain op converges in all 50 cases with a current sink, all 50 with a resistor and all 84 at the other supply end, and the load sweep runs without a fallback at every corner. Every bench starts from ngspice's own op, and a failed op fails the run. The start-up pass is gone.
      - rows op_vout, op_sweep_min and op_sweep_max (bench op); tests/test_start.py
    * - V4
      - The enable reader settles against the output's own last sample, so a dead or hung output passes.

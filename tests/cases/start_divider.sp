@@ -1,10 +1,8 @@
 * known operating point out of regulation for benches/start.inc: 3 V over 1 k and 2 k, vout = 2 V
-* flat at 3 V; the start-up pass ramps it from 0
-vsupply vsup 0 dc 3 pwl(0 3 1 3)
+vsupply vsup 0 dc 3
 r1 vsup vout 1k
 r2 vout 0 2k
 c1 vout 0 1n
-.csparam start_stop = 100u
 .control
 .include start.inc
 optran 1 1 1 100n 420u 20u

@@ -169,7 +169,7 @@ from rest instead (signoff/pending, start_pass).
 | vr_pass | 5000 units of 4/0.45 um, one unit for isns, eight for isl |
 | vr_fb | 100 rppd units of 5 kOhm (52 above fb, fbh two units above fb), Cff 0.1 pF, 0.25 MOhm bleed |
 | vr_en | EN input with hysteresis, power-on reset, an arming timer instead of a latch (armed while it drains, 2 to 12 ms after enable, and released as its only DC state), 60 mA limit from vref over rppd, ramped away about 10 us after fbh passes vref, and a standing limit of about 9/8 I_ss from the 200 us timeout until fbh passes |
-| vr_aw | anti-windup clamp: a replica of one pass unit near the no-load current holds vea within 0.2 to 0.3 V of its rest level after an unload, and the clamp's current, mirrored 1000 times, drains vout |
+| vr_aw | anti-windup clamp: a replica of one pass unit near the no-load current holds vea within 0.2 to 0.3 V of its rest level after an unload, and the clamp's current, above 30 to 60 nA that a 10 MOhm resistor on the mirror node takes, is mirrored 1000 times to drain vout |
 
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
@@ -214,7 +214,7 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation its operating point, from ngspice's own op or, where that fails, from a start-up pass from rest; measure.py, which reads their results; crossing.toml, the crossing corners |
+| benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation or disabled its operating point from ngspice's own op, and fail the run where that op fails or lands outside the deck's state; measure.py, which reads their results; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
 | tests/ | tests of measure.py, start.inc and start.sh, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

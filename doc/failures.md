@@ -330,6 +330,10 @@ start-up pass from rest. The deck's second pass takes its operating point by New
 node voltages. A loop run at tt and 10 mA went from about 60 s to 6 s. start.txt in each run's folder
 says which way the node set came.
 
+Once every op of the whole run converged (393 of 393 after the repair of vr_aw above), the
+pass was taken out. start.sh now only probes the op, and where it fails or lands outside the deck's
+state, start.txt says so and the run gives no value.
+
 ## Dynamic branch's one-way margin
 
 MDK's sink over MDC's copy of the sense diode, both held at 0.3 V on dy, was 1.12 at tt, 1.13 at
@@ -372,6 +376,10 @@ undershoot at ss_hot moved from 52.5 to 53.3 mV.
   50 mA step from the settled no-load state without vr_aw already undershoots 59 mV at tt and 72 mV at
   ss_cold, and from 1 mA at ss_cold the output reaches only 2.442 V. The row waits on the loop's
   light-load step response and stands in signoff/pending with these figures.
+- With RND in vr_aw, step_rest at tt ended in "timestep too small" at vin 2.4 us after the unload
+  edge, with its largest step at 0.5 us. Nothing in the waveforms up to there moved abruptly, and the
+  same deck without RND, or without vr_en's new keeper, ran through. The largest step is 0.2 us now,
+  which doubles that run's time to about 30 s.
 
 ## Bench readers
 
