@@ -37,7 +37,7 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | 3.123e+05 | ff_cold iload=0.05 sample 1 | stretch |
 | Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 45.87 | 53.27 | ss_hot | binding |
 | Output at 2.8 V input and 50 mA | at least 2.45 | V | 2.493 | 2.492 | ss_cold iload=0.05 vdd=2.8 | binding |
-| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 33.57 | 33.57 | tt | binding |
+| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 33.48 | 33.48 | tt | binding |
 | Enable to output within 2% of final, 1 mA load | at most 100 | us | 58.02 | 75.54 | ss_cold | binding |
 | Peak input current after enable, 1 mA load | at most 80 | mA | 60.22 | 67.43 | ff_cold | binding |
 | Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | 6.261 | ss_cold iload=0.01, sigma of 30 samples | binding |
@@ -57,26 +57,26 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.494 | 2.492 | ss_cold | binding |
 | En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
 | Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 60.22 | 68.11 | ff_cold | binding |
-| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 17.45 | 35.61 | ff_cold | binding |
+| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 17.45 | 35.63 | ff_cold | binding |
 | Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | 80.14, 79, 77.92, 77.86 | 76.24 | ff_hot iload=0.005 | binding |
-| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.85, 79.99, 79.99 | 57.26 | ff_hot iload=0 | binding |
+| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.79, 79.99, 79.99 | 56.93 | ff_hot iload=0 | binding |
 | Bias reference and I_B up after en_i rises | at most 5 | us | 2.246 | 2.693 | ss_hot | binding |
-| Ring after each 1 us hold kick (10% of iload and at least 1 mA drawn, and 1 mA driven at 0 to 1 mA), peak to peak in the last third over the first | at most 0.5 | - | 0.0002028, 1.919e-07, 1.006e-07, 0, 2.052e-08, 0, 0, 1.2e-08, 0 | 0.0009848 | ss_hot iload=0 | binding |
+| Ring after each 1 us hold kick (10% of iload and at least 1 mA drawn, and 1 mA driven at 0 to 1 mA), peak to peak in the last third over the first | at most 0.5 | - | 4.957e-05, 9.74e-08, 1.006e-07, 1.593e-08, 2.052e-08, 0, 0, 1.2e-08, 0 | 0.001256 | ss_hot iload=0 | binding |
 | Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | 34.61, 34.74, 28.55, 23.79, 21.42, 20.41, 19.31, 27.68, 26.93, 26.54, 25.71, 23.05 | 14.99 | ff_hot iload=0.015 | binding |
 | Loop gain margin at 1 and 3 mA over 8 mismatch samples | at least 10 | dB | - | 18.2 | ff_hot iload=0.003 sample 1 | binding |
 | Loop phase margin at 18 and 20 mA, where the clamp takes over | at least 45 | deg | 80.01, 80.01 | 74.92 | ff_hot iload=0.018 | binding |
 | Loop gain margin at 10 mA | at least 10 | dB | 19.31 | 15.97 | ff_hot iload=0.01 | binding |
 | Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 105.4 | 107 | ff_cold | binding |
-| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.37 | 79.93 | ss_cold | binding |
+| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.37 | 79.92 | ss_cold | binding |
 | Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 5.512, 7.081, 6.788 | 9.354 | ff_cold iload=0.01 | binding |
 | Output at the end of the enable run from the disabled state, 1 mA load | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
 | Output at the end of the re-enable run at 1 mA | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
 | Output at the end of the vin ramp from 0 with en high | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
-| Ring left after each hold kick, peak to peak of vout in the last third of its window less the drift | at most 0.05 | mV | 2.76e-05, 1.089e-07, 9.997e-08, 3.997e-12, 4.441e-13, 2.22e-12, 2.22e-12, 2.22e-12, 1.332e-12 | 0.0005161 | ss_hot iload=0 | binding |
-| Plain deck, ngspice's own op at 0 to 50 mA, both tolerance sets | at least 2.45, at most 2.55 | V | - | no judged value | signoff/pending | binding |
-| Plain deck, least vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at least 2.45 | V | - | no judged value | signoff/pending | binding |
-| Plain deck, greatest vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at most 2.55 | V | - | no judged value | signoff/pending | binding |
-| Output's least value through a 0 to 50 mA wake-up after 1 ms at no load, 300 ns edges | at least 2.45 | V | - | no judged value | signoff/pending | binding |
+| Ring left after each hold kick, peak to peak of vout in the last third of its window less the drift | at most 0.05 | mV | 2.838e-05, 9.996e-08, 9.995e-08, 1.332e-12, 3.553e-12, 3.109e-12, 2.22e-12, 2.22e-12, 3.553e-12 | 0.0005514 | ss_hot iload=0 | binding |
+| Plain deck, ngspice's own op at 0 to 50 mA, both tolerance sets | at least 2.45, at most 2.55 | V | 2.498, 2.498, 2.497, 2.497, 2.496, 2.496, 2.495, 2.495, 2.494, 2.494 | 2.492 | ss_cold iload=0.05 tight=0 | binding |
+| Plain deck, least vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at least 2.45 | V | 2.494, 2.494 | 2.492 | ss_cold iload=0 sweep=1 tight=0 | binding |
+| Plain deck, greatest vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at most 2.55 | V | 2.498, 2.498 | 2.499 | ff_hot iload=0 sweep=1 tight=0 | binding |
+| Output's least value through a 0 to 50 mA wake-up after 1 ms at no load, 300 ns edges | at least 2.45 | V | 2.436 | 2.415 | ss_cold | binding |
 | Enable into a 50 mA current sink, peak input current | at most 80 | mA | 62.31 | 68.73 | ff_cold | binding |
 | Enable into a 50 mA current sink, output at the end of the run | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
 | Enable into a 50 mA current sink, output within 2% of final | at most 1000 | us | 244 | 532.5 | ss_hot | binding |
@@ -95,26 +95,26 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 | dc | iload=0.01 | vout_v 2.495, vout_mv 2495 |
 | dc | iload=0.05 | vout_v 2.494, vout_mv 2494 |
 | dc | iload=0.05 vdd 2.8 | vout_v 2.493, vout_mv 2493 |
-| enable | - | settle_us 58.02, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.04577 |
-| enable_50ma | - | settle_us 110.1, inrush_ma 60.05, vout_end_v 2.494, vea_ring_mv 3.3e-06 |
+| enable | - | settle_us 58.02, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.04575 |
+| enable_50ma | - | settle_us 110.1, inrush_ma 60.05, vout_end_v 2.494, vea_ring_mv 0 |
 | enable_glitch | - | settle_us 52.61, inrush_ma 59.78, vout_end_v 2.494, vea_ring_mv 1e-07 |
 | enable_reen | - | settle_us 11.36, inrush_ma 17.45, vout_end_v 2.496, vea_ring_mv 0.000134 |
-| enable_sink | - | settle_us 244, inrush_ma 62.31, vout_end_v 2.494, vea_ring_mv 9e-07 |
-| enable_sink_reen | - | settle_us 129.3, inrush_ma 60.86, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_vinramp | - | settle_us 79.37, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.08568 |
-| hold | iload=0 | ring_decay 0.0002028, ring_late_mv 2.76e-05, zc_edges 0, zc_pp_mv 61.74 |
-| hold | iload=0.0003 | ring_decay 1.919e-07, ring_late_mv 1.089e-07, zc_edges 0, zc_pp_mv 29.89 |
-| hold | iload=0.001 | ring_decay 1.006e-07, ring_late_mv 9.997e-08, zc_edges 0, zc_pp_mv 16.03 |
-| hold | iload=0.003 | ring_decay 0, ring_late_mv 3.997e-12, zc_edges 0, zc_pp_mv 4.363 |
-| hold | iload=0.01 | ring_decay 2.052e-08, ring_late_mv 4.441e-13, zc_edges 0, zc_pp_mv 2.661 |
-| hold | iload=0.018 | ring_decay 0, ring_late_mv 2.22e-12, zc_edges 0, zc_pp_mv 3.299 |
+| enable_sink | - | settle_us 244, inrush_ma 62.31, vout_end_v 2.494, vea_ring_mv 1e-07 |
+| enable_sink_reen | - | settle_us 129.3, inrush_ma 60.86, vout_end_v 2.494, vea_ring_mv 1e-07 |
+| enable_vinramp | - | settle_us 79.38, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.08564 |
+| hold | iload=0 | ring_decay 4.957e-05, ring_late_mv 2.838e-05, zc_edges 0, zc_pp_mv 61.76 |
+| hold | iload=0.0003 | ring_decay 9.74e-08, ring_late_mv 9.996e-08, zc_edges 0, zc_pp_mv 29.89 |
+| hold | iload=0.001 | ring_decay 1.006e-07, ring_late_mv 9.995e-08, zc_edges 0, zc_pp_mv 16.03 |
+| hold | iload=0.003 | ring_decay 1.593e-08, ring_late_mv 1.332e-12, zc_edges 0, zc_pp_mv 4.363 |
+| hold | iload=0.01 | ring_decay 2.052e-08, ring_late_mv 3.553e-12, zc_edges 0, zc_pp_mv 2.661 |
+| hold | iload=0.018 | ring_decay 0, ring_late_mv 3.109e-12, zc_edges 0, zc_pp_mv 3.299 |
 | hold | iload=0.02 | ring_decay 0, ring_late_mv 2.22e-12, zc_edges 0, zc_pp_mv 3.453 |
 | hold | iload=0.025 | ring_decay 1.2e-08, ring_late_mv 2.22e-12, zc_edges 0, zc_pp_mv 3.811 |
-| hold | iload=0.05 | ring_decay 0, ring_late_mv 1.332e-12, zc_edges 0, zc_pp_mv 5.204 |
-| iq | - | iq_ua 33.57 |
-| loop | iload=0 | pm_deg 68.85, ugb_hz 2408, gm_db 34.61, peak_db -0.08254 |
-| loop | iload=0.0001 | pm_deg 80.17, ugb_hz 1.244e+04, gm_db 34.74, peak_db -0.0008186 |
-| loop | iload=0.0003 | pm_deg 80.14, ugb_hz 2.314e+04, gm_db 28.55, peak_db -0.01258 |
+| hold | iload=0.05 | ring_decay 0, ring_late_mv 3.553e-12, zc_edges 0, zc_pp_mv 5.204 |
+| iq | - | iq_ua 33.48 |
+| loop | iload=0 | pm_deg 68.79, ugb_hz 2395, gm_db 34.61, peak_db -0.01776 |
+| loop | iload=0.0001 | pm_deg 80.17, ugb_hz 1.244e+04, gm_db 34.74, peak_db -0.001083 |
+| loop | iload=0.0003 | pm_deg 80.14, ugb_hz 2.314e+04, gm_db 28.55, peak_db -0.0126 |
 | loop | iload=0.001 | pm_deg 79, ugb_hz 3.914e+04, gm_db 23.79, peak_db -0.04704 |
 | loop | iload=0.003 | pm_deg 77.92, ugb_hz 6.439e+04, gm_db 21.42, peak_db -0.02358 |
 | loop | iload=0.005 | pm_deg 77.86, ugb_hz 8.671e+04, gm_db 20.41, peak_db -0.03762 |
@@ -139,24 +139,22 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 | psr | iload=0.05 | psr_10k_db 54.98 |
 | shb | - | imin_ua 1.514, imax_ua 3.992, knee_ma 11, start_us 2.246 |
 | shutdown | temp 105 | ishdn_ua 0.2862 |
-| step | - | undershoot_mv 45.87, overshoot_mv 38.41, vea_ring_mv 0.06358, tail_peak_pct 105.4, tail_dip_pct 85.37 |
-| step_rest | - | vout_min_v 2.438, undershoot_mv 59.47, overshoot_mv 43.33, drain_peak_ma 0.1828 |
+| step | - | undershoot_mv 45.87, overshoot_mv 38.41, vea_ring_mv 0.0636, tail_peak_pct 105.4, tail_dip_pct 85.37 |
+| step_rest | - | vout_min_v 2.436, undershoot_mv 60.97, overshoot_mv 43.26, drain_peak_ma 0.1474 |
 
 <!-- end of results -->
 
-The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 78a96a9 on
-2026-12-25: 486 bench runs and the planted fault's rerun of gain_margin_10ma, 22.4 minutes on 8 cores,
-verdict SIGNOFF FAIL. It failed on the plain op's rows (cases at ss_cold 0.1 mA and ff_hot 50 mA), which
-signoff/pending lists since, and on one step_rest run without a value, whose deck was fixed after the run
-(`signoff sim` of step_rest at ss_hot then gave 2.4295 V). Every figure above comes from
-schematic simulation of the xschem leaf cells with the kit's device models, the estimated wire loads of
-spice/vr_ldo_open.spice and junction areas from the kit's device subcircuits. Nothing is extracted yet,
-and the Python model is not built yet. Rows that are not met, and parts of the specification that are
-not built, are listed with their reasons in signoff/pending.
+The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 6cb2fdd on
+2026-12-25, run by .ci/run on a clean clone: 483 bench runs and the planted fault's rerun of
+gain_margin_10ma, 22.6 minutes on 8 cores (23.3 for the whole of .ci/run), verdict SIGNOFF OPEN. Every
+run gave a value. The open rows are the ones that signoff/pending lists: step_rest_vout_min and the rows
+of parts not built yet. Every figure above comes from schematic simulation of the xschem leaf cells with
+the kit's device models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the
+kit's device subcircuits. Nothing is extracted yet, and the Python model is not built yet.
 
-Every bench that starts in regulation takes its operating point from ngspice's own op, as a plain
-deck would. In 15 of the 486 runs, all at ss_cold, op fails, and benches/start.sh starts the regulator
-from rest instead (signoff/pending, start_pass).
+Every bench that starts in regulation or disabled takes its operating point from ngspice's own op, as
+a plain deck would, and in that run all 393 of them converged in the state that their deck names.
+Where op fails, benches/start.sh says so in start.txt and the run gives no value.
 
 ## Design
 
@@ -173,7 +171,7 @@ from rest instead (signoff/pending, start_pass).
 
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
-gain. At tt the loop bench gave 68.6 to 80.2 degrees and at least 19.6 dB of gain margin from no load to 50 mA
+gain. At tt the loop bench gave 68.8 to 80.2 degrees and at least 19.3 dB of gain margin from no load to 50 mA
 (the whole signoff run above, schematic). Every leaf is a schematic drawn in xschem, with each size's
 reason beside its device, except vr_fb, a regular string that gen_vr_fb.py writes, so edit that script
 rather than vr_fb.sch. While en is low, switches hold every bias line and mirror node at its off rail.
