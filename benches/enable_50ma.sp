@@ -11,10 +11,6 @@ rload vout 0 50
 * operating point with en low, as the deck starts
 set vr_state = disabled
 .include start.inc
-* Second pass. Should Newton and gmin stepping fail, ngspice falls back to a transient, which
-* measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice leaves every source
-* scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(en) v(xdut.vea) i(vsupply)
 set wr_singlescale
 set wr_vecnames

@@ -13,10 +13,6 @@ bload vout 0 i = 50m * min(1, v(vout) / 0.5)
 * operating point with en low, as the deck starts
 set vr_state = disabled
 .include start.inc
-* Second pass. Should Newton and gmin stepping fail, ngspice falls back to a transient, which
-* measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice leaves every source
-* scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(en) v(xdut.vea) v(xdut.xopen.vg) i(vsupply)
 set wr_singlescale
 set wr_vecnames

@@ -36,10 +36,6 @@ ikick vout 0 pwl(0 0 10u 0 10.1u {kick} 11u {kick} 11.1u 0
 
 .control
 .include start.inc
-* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
-* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
-* leaves every source scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(xdut.xopen.vg) v(xdut.vea) v(xdut.xopen.zc) i(vsupply)
 
 * write the kicks for measure.py, current drawn from vout positive

@@ -298,8 +298,9 @@ def check_regulation(folder, analyses=1):
 def check_operating_point(folder):
     """Refuse a run whose op failed in start.sh's child or came from ngspice's transient fallback."""
     start = folder / "start.txt"
-    if start.is_file() and start.read_text().startswith("failed"):
-        raise MeasureError(f"{start}: {start.read_text().strip()}")
+    verdict = start.read_text().strip() if start.is_file() else ""
+    if verdict.startswith("failed"):
+        raise MeasureError(f"{start}: {verdict}")
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no simulator log")

@@ -11,10 +11,6 @@ rload vout 0 {2.5 / max(iload, 1n)}
 
 .control
 .include start.inc
-* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
-* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
-* leaves every source scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(vin)
 
 * operating point, checked by measure.py

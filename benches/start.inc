@@ -27,3 +27,8 @@ if $?vr_started eq 0
   source start.cir
   quit
 end
+
+* second pass: Newton from the node set. Should it fail all the same, ngspice falls back to a
+* transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice leaves
+* every source scaled by the ramp's value at the stop for each later solve.
+optran 1 1 1 100n 420u 20u

@@ -28,6 +28,8 @@ fi
 # report the failed op and leave the second pass empty
 if grep -q "could not be simulated" probe.log || [ -z "$vout" ]; then
     echo "failed: ngspice's own op did not converge (probe.log)" > start.txt
+elif grep -qi "= *[-+]*nan" probe.ic; then
+    echo "failed: ngspice's own op left NaN node voltages (probe.ic)" > start.txt
 else
     echo "failed: ngspice's own op gave vout = $vout V, outside $low to $high V for $state (probe.log)" > start.txt
 fi

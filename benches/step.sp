@@ -9,10 +9,6 @@ iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
 
 .control
 .include start.inc
-* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
-* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
-* leaves every source scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(xdut.vea)
 save @n.xdut.xopen.xcore.xshb.xmtail1.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xshb.xmtail2.nsg13_hv_nmos[ids]
 set wr_singlescale

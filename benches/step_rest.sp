@@ -9,10 +9,6 @@ iload vout 0 pwl(0 50m 20u 50m 20.3u 0 1.02m 0 1.0203m 50m)
 
 .control
 .include start.inc
-* Second pass, from the node set of ngspice's own op. Should Newton fail all the same, ngspice falls
-* back to a transient, which measure.py refuses. Its stop is an odd multiple of the ramp, because ngspice
-* leaves every source scaled by the ramp's value at the stop for each later solve.
-optran 1 1 1 100n 420u 20u
 save v(vout) v(xdut.vea) v(xdut.xopen.vg) @iload[current]
 save @n.xdut.xopen.xaw.xmn2.nsg13_hv_nmos[ids]
 set wr_singlescale

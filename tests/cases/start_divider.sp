@@ -5,7 +5,6 @@ r2 vout 0 2k
 c1 vout 0 1n
 .control
 .include start.inc
-optran 1 1 1 100n 420u 20u
 op
 let vop = v(vout)
 echo "$&vop" > op_vout.txt
