@@ -101,9 +101,9 @@ N 760 20 760 70 {lab=nd}
 C {sg13g2_pr/rhigh.sym} 760 100 0 0 {name=RND w=0.5e-6 l=3680e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {10 MOhm} 775 85 0 0 0.2 0.2 {}
 N 760 130 760 300 {lab=gnd}
-T {RND holds nd far above gmin while MC carries only picoamperes, so op converges. MN1 turns on above 30 to 60 nA.} 440 320 0 0 0.2 0.2 {}
+T {RND gives nd a conductance far above gmin while MC carries only picoamperes, so op converges. MN1 turns on above 30 to 60 nA.} 440 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN2 l=1u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1000 times MN1, 0.14 to 0.23 mA at a 45 mV overshoot} 940 150 0 0 0.2 0.2 {}
+T {1000 times MN1, 0.12 to 0.18 mA peak after the step_rest unload} 940 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 100 0 1 {name=l9 lab=gnd}
 N 920 130 920 300 {lab=gnd}
 N 920 70 920 -100 {lab=vout}
