@@ -144,9 +144,9 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 
 <!-- end of results -->
 
-The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 6cb2fdd on
+The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 67bed7a on
 2026-12-25, run by .ci/run on a clean clone: 483 bench runs and the planted fault's rerun of
-gain_margin_10ma, 22.6 minutes on 8 cores (23.3 for the whole of .ci/run), verdict SIGNOFF OPEN. Every
+gain_margin_10ma, 22.4 minutes on 8 cores (23.0 for the whole of .ci/run), verdict SIGNOFF OPEN. Every
 run gave a value. The open rows are the ones that signoff/pending lists: step_rest_vout_min and the rows
 of parts not built yet. Every figure above comes from schematic simulation of the xschem leaf cells with
 the kit's device models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the
