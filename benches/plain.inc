@@ -1,9 +1,7 @@
 * vr_ldo as a user's plain deck sets it up
 .include ../spice/vr_ldo.spice
 .include ../spice/vr_ldo_open.spice
-.include ../spice/vr_core.spice
-.include ../build/netlist/vr_ea.spice
-.include ../build/netlist/vr_shb.spice
+.include ../build/netlist/vr_core.spice
 .include ../build/netlist/vr_comp.spice
 .include ../build/netlist/vr_buf.spice
 .include ../build/netlist/vr_pass.spice
