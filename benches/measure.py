@@ -351,7 +351,7 @@ def bench_step(folder):
     check_operating_point(folder)
     table = read_table(folder / "step.txt")
     time, vout, vea = column(table, "time"), column(table, "v(vout)"), column(table, "vea")
-    tail = column(table, "tail1") + column(table, "tail2")
+    tail = column(table, "tail")
     check_vout(vout[0], "the first sample")
     rise, fall, settle = 20e-6, 100e-6, 5e-6
     under, over = step_excursions(time, vout, rise, fall, settle)

@@ -7,6 +7,7 @@
 * with the child's node voltages as a .nodeset. The child prints its errors in its own log, and where
 * its op fails, start.txt says so, the second pass runs nothing, and measure.py refuses the run.
 * signoff writes the deck that it runs as run.sp in the run's folder and sets ROOT to the project's root.
+* The step bench's step.py writes its own run.sp the same way.
 
 * child: ngspice's own op
 if $?vr_probe

@@ -10,13 +10,13 @@ iload vout 0 pwl(0 1m 20u 1m 20.3u 50m 100u 50m 100.3u 1m)
 .control
 .include start.inc
 save v(vout) v(xdut.vea)
-save @n.xdut.xopen.xcore.xshb.xmtail1.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xshb.xmtail2.nsg13_hv_nmos[ids]
+* The pair's tail sinks are written in by step.py, which finds them in the netlist by their nets.
+.include tail_save.inc
 set wr_singlescale
 set wr_vecnames
 tran 10n 200u
 let vea = v(xdut.vea)
-let tail1 = @n.xdut.xopen.xcore.xshb.xmtail1.nsg13_hv_nmos[ids]
-let tail2 = @n.xdut.xopen.xcore.xshb.xmtail2.nsg13_hv_nmos[ids]
-wrdata step.txt v(vout) vea tail1 tail2
+.include tail_sum.inc
+wrdata step.txt v(vout) vea tail
 .endc
 .end

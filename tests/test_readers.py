@@ -468,7 +468,7 @@ def write_step(folder, vout=None, tail=None, vea=None):
         tail = 1.7e-6 + 2.3e-6 * edge(time, 20e-6, 0, 1, 300e-9) - 2.3e-6 * edge(time, 100e-6, 0, 1, 300e-9) + pulse(time, 20.3e-6, 0.2e-6, 2e-6) - pulse(time, 100.3e-6, 0.25e-6, 2e-6)
     if vea is None:
         vea = 1.3 + 0.05e-3 * np.sin(2 * np.pi * 1e6 * time) * (time > 90e-6) * (time < 100e-6) + 0.02e-3 * np.sin(2 * np.pi * 1e6 * time) * (time > 190e-6)
-    write_table(folder / "step.txt", [("time", time), ("v(vout)", vout), ("vea", vea), ("tail1", tail / 2), ("tail2", tail / 2)])
+    write_table(folder / "step.txt", [("time", time), ("v(vout)", vout), ("vea", vea), ("tail", tail)])
     (folder / "run.log").write_text(CLEAN_LOG)
 
 
