@@ -52,7 +52,7 @@ def main():
     right.set_title("I_dyn: vg falls 0.3 V in 300 ns at 2 mA")
     right.legend(fontsize=7)
 
-    figure.suptitle("vr_shb, schematic simulation (signoff sim, bench shb, tt)", fontsize=9)
+    figure.suptitle("Shaped-hybrid bias of vr_core, schematic simulation (signoff sim, bench shb, tt)", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc/ib_vs_load.png"
     figure.savefig(out)
