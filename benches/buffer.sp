@@ -1,33 +1,38 @@
 * gate buffer's own loop: 0.5 mV steps at its input, released and armed
 .include ../build/netlist/vr_buf.spice
 .include ../build/netlist/vr_pass.spice
+.include ../spice/vr_core.spice
+.include ../build/netlist/vr_ea.spice
 .include ../build/netlist/vr_shb.spice
 .options method=gear reltol=1e-4 rshunt=1e12
 .param iload=10m
 
 * buffer with its real neighbours on vg, the loop being opened at its input
-* The limiter is not part of this bench, so isl ties off at vin. The bias block's tail returns to
-* vin, which only carries the amplifier's share of I_B.
-.subckt gate_drive vin ss in vg vout
+* The limiter is not part of this bench, so isl ties off at vin. The core biases the buffer with fb
+* at gnd and vea held at vin, so the pair's vref side returns the whole tail current to vin.
+.subckt gate_drive vin ss in vg vout vref
 xbuf vin 0 in vg ibuf vin ss vr_buf
 xpass vin vout vg isns vin vr_pass
 xroute vg 0 cparasitic C=2p
-xshb vin 0 vin isns vg vin zc ibuf vr_shb
+xcore vin 0 vref 0 vin vin isns vg zc ibuf vr_core
 cout vout esr 1u
 resr esr 0 10m
 .ends gate_drive
 
+* reference for both copies
+vref vref 0 1.2
+
 * released copy, ss low
 vsupply_released vsup_released 0 {vdd}
 rsupply_released vsup_released vin_released 50m
-xreleased vin_released 0 in_released vg_released vout_released gate_drive
+xreleased vin_released 0 in_released vg_released vout_released vref gate_drive
 vsense_released vout_released load_released 0
 rload_released load_released 0 {2.5 / max(iload, 1n)}
 
 * armed copy, ss high
 vsupply_armed vsup_armed 0 {vdd}
 rsupply_armed vsup_armed vin_armed 50m
-xarmed vin_armed vin_armed in_armed vg_armed vout_armed gate_drive
+xarmed vin_armed vin_armed in_armed vg_armed vout_armed vref gate_drive
 vsense_armed vout_armed load_armed 0
 rload_armed load_armed 0 {2.5 / max(iload, 1n)}
 
