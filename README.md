@@ -212,7 +212,7 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation or disabled its operating point from ngspice's own op, and fail the run where that op fails or lands outside the deck's state; measure.py, which reads their results; crossing.toml, the crossing corners |
+| benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation or disabled its operating point from ngspice's own op, and fail the run where that op fails or lands outside the deck's state; measure.py, which reads their results; step.py, which finds the pair's tail sinks in the netlist that signoff hands over and runs the step bench; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
-| tests/ | tests of measure.py, start.inc and start.sh, with their cases; tests/faults/ holds the planted faults |
+| tests/ | tests of measure.py, step.py, start.inc and start.sh, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |
