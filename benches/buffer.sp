@@ -1,9 +1,7 @@
 * gate buffer's own loop: 0.5 mV steps at its input, released and armed
 .include ../build/netlist/vr_buf.spice
 .include ../build/netlist/vr_pass.spice
-.include ../spice/vr_core.spice
-.include ../build/netlist/vr_ea.spice
-.include ../build/netlist/vr_shb.spice
+.include ../build/netlist/vr_core.spice
 .options method=gear reltol=1e-4 rshunt=1e12
 .param iload=10m
 

@@ -1,7 +1,5 @@
 * shaped-hybrid bias in vr_core: I_B against load, and start-up from en_i
-.include ../spice/vr_core.spice
-.include ../build/netlist/vr_ea.spice
-.include ../build/netlist/vr_shb.spice
+.include ../build/netlist/vr_core.spice
 .options method=gear reltol=1e-4
 
 vsupply vin 0 {vdd}

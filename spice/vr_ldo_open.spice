@@ -9,7 +9,7 @@ xfb vout fb fbh gnd vr_fb
 xen vin gnd en en_i ss vg vea isl fbh vref vr_en
 xaw vin gnd vea vout en_i ibuf vr_aw
 
-* estimated wire loads
+* estimated wire loads between the blocks; vr_core's own wiring comes from its extraction
 * gate route over the 5000-unit pass array, about 2 mm of Metal2-3
 xcwg vg gnd cparasitic C=2p
 * core to compensation and buffer, about 150 um, split at the opening

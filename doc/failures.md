@@ -407,3 +407,17 @@ undershoot at ss_hot moved from 52.5 to 53.3 mV.
 
 With vr_shb's off-state switches in place, enable_sink at ff_cold stopped at 166 us, near the release,
 with timestep too small at vin. A largest step of 100 ns instead of 200 ns runs it through.
+
+## Drawing vr_core
+
+- The first ring around the 400 um start-up pull-up MSTP ended 0.02 um past the device's drain, so the
+  n+ taps ran into the drain's contacts (pSD.i, Cnt.f and CntB rules in the kit's deck). The ring now
+  clears every row by 2 um on each side.
+- TopMetal1 tabs 2 um wide left 0.2 um of TopMetal1 around each TopVia1 against the kit's 0.42 um
+  (TV1.d). The tab now widens to a 3 um pad over the via.
+- LVS matched 28 of 29 NMOS groups on the first full layout. The off-state switches MOFFCS and MOFFTS
+  had their sources, which are at gnd, tapped to csrc and tsrc instead of their drains, so both nodes
+  lost their switch and gnd gained two. Their drains are tapped now.
+- The kit's cap_cmim generator in Magic stops at 30 um, so CNMAX (73 um) is six units of 29.8 um, CKMAX
+  (43 um) three of 24.8 um and CDYN (32 um) two of 22.6 um, each within 0.3% of the area drawn in the schematic.
+  LVS merges the parallel units, and the schematic keeps one device each.
