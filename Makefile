@@ -78,5 +78,10 @@ enable-mismatch: netlist venv
 		echo "$$c $$b exit $$?"; done; done
 	@grep -h 'mismatch:\|gave no value' build/enable_mismatch/*.log
 
+# the project's own measure of LU.b and the wide-metal spaces on the layout
+.PHONY: kit-rules
+kit-rules: venv
+	python3 layout/kit_rules.py build/gds/vr_core.gds
+
 clean:
 	rm -rf build
