@@ -62,8 +62,9 @@ plots: netlist layout venv
 test: venv
 	python3 -m pytest -q tests
 
-# every configuration, whole; then the open items and the measurement tests
+# the kit's rules measured on the core, every configuration whole, then the open items and the tests
 check: netlist layout venv
+	python3 layout/kit_rules.py build/gds/vr_core.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
@@ -97,8 +98,9 @@ enable-mismatch: netlist venv
 	@grep -h 'mismatch:\|gave no value' build/enable_mismatch/*.log
 
 # the project's own measure of LU.b and the wide-metal spaces on the layout
+# the project's own measure of LU.b and the wide-metal spaces on the drawn core
 .PHONY: kit-rules
-kit-rules: venv
+kit-rules: layout venv
 	python3 layout/kit_rules.py build/gds/vr_core.gds
 
 clean:

@@ -51,7 +51,7 @@ def row_table(values, label):
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append(f"| {row['about']} | {bound(row)} | {row.get('unit', '-')} | {tt_text} | {worst_text} | {where} | {kind} |")
     lines.append("")
-    lines.append(f"Source: schematic simulation, {label}. Worst is over every corner, load and mismatch sample that the row names.")
+    lines.append(f"Source: simulation of vr_core extracted from its layout, with the other blocks as schematics, {label}. Worst is over every corner, load and mismatch sample that the row names.")
     return lines
 
 

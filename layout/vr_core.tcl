@@ -415,9 +415,12 @@ top_tab vg $x 131
 mim CF $x 137 14 1 1
 bottom_tab gnd $x 147
 top_tab isf $x 144
-mim CKICK [expr {$x + 30}] 140 7 1 1
-bottom_tab start [expr {$x + 30}] 145
-top_tab en_i [expr {$x + 30}] 142.5
+
+# CKICK sits above the small NMOS row beside start's spine, to keep start's wiring short beside
+# the 75 fF that kicks it
+mim CKICK 140 143.5 7 1 1
+bottom_tab start 140 145
+top_tab en_i 140 146
 
 # Metal4 spines: the bank's nets on the left, the rest between the rows and the capacitors
 spine gnd 63.5 {11.5 149}
@@ -426,15 +429,16 @@ spine isns 65.9 {12.5 68.5 92.5}
 spine isf 67.1 {13.5 93.5 144}
 spine rs 68.3 {26.5 150}
 
-# The pair's nets keep their spines beside the pair, to keep vea's capacitance low.
-foreach {net x} {mirror 92.0 vea 93.2 tail 104.5} {
+# The pair's nets keep their spines beside the pair, to keep vea's capacitance low, and start
+# keeps its own beside the start kick.
+foreach {net x} {mirror 92.0 vea 93.2 tail 104.5 start 132.0} {
     spine $net $x
     set spine($net) $x
 }
 set x 247
 foreach {net heights} {
     gnd {11.5 25.5 59.5 20 147}  vin {}  nb {}  pb {}  nmax {24.0 74.5 99.5 50 84}  sum {}  dy {}
-    dq {}  tsrc {}  csrc {}  chain {}  start {}  en_b {}  en_i {}  zc {}
+    dq {}  tsrc {}  csrc {}  chain {}  en_b {}  en_i {}  zc {}
 } {
     spine $net $x $heights
     set spine($net) $x

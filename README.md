@@ -176,6 +176,39 @@ gain. At tt the loop bench gave 68.8 to 80.2 degrees and at least 19.3 dB of gai
 reason beside its device, except vr_fb, a regular string that gen_vr_fb.py writes, so edit that script
 rather than vr_fb.sch. While en is low, switches hold every bias line and mirror node at its off rail.
 
+## Layout
+
+![vr_core layout](doc/vr_core_layout.png)
+
+vr_core, the error amplifier with its shaped-hybrid bias, is the one drawn block. layout/vr_core.tcl
+places the kit's sg13_hv devices, rppd and rhigh strips and cap_cmim units with Magic's own generators
+of the kit, and routes them itself. `make layout` runs it in Magic and adds the EXTBlock and nSD layers
+that Magic leaves out of resistors (layout/resistor_layers.py), giving build/gds/vr_core.gds. The core
+is 405 by 151 um.
+
+| Part | How it is drawn |
+|---|---|
+| Rows | Five rows of devices from the bottom: the clamp sinks, the nb mirror, the small NMOS, the pb mirror and the PMOS copies, with the 400 um start-up pull-up along the bottom edge. Each row sits in a ring of substrate or n-well taps. |
+| Matching | The input pair is an ABBA quad with a dummy at each end, as is its PMOS mirror. MNC0 sits between MNC1-4 and MNC5-8, the pb mirror interleaves MPC1-4 with MPF1-4 about one centre, the clamp sinks are centred on MX, the tail cascode has MCH between MTAIL1 and MTAIL2, and the sum copies interleave MSUM1-4 with MHYB1-2. Each of these groups has dummies at its ends. |
+| Resistors | RSHAPE1-16 and RCORE are drawn as halves of 131.75 um in one bank, RCORE in its middle, with two dummies at each end. RF is six rhigh strips of 112.83 um. LVS merges the series strips. |
+| Capacitors | Units of at most 30 um, the generator's limit, on a shared Metal5 bottom plate: CNMAX six of 29.8 um, CKMAX three of 24.8 um, CDYN two of 22.6 um, CF and CKICK one each. |
+| Routing | Source and drain leave a row downwards on Metal2 and gates upwards, each net runs along its channel on Metal3, and Metal4 spines join the channels. The pair's nets (mirror, vea, tail) and start keep their spines beside their devices. |
+
+signoff/vr_core.toml signs off the core alone. It passes the kit's DRC deck with no error and LVS with
+a match, and its extraction (capacitance only) is what every bench of signoff/vesper-rail.toml
+simulates in place of vr_ea and vr_shb. Its bench, benches/shb.sp, drives the core with the pair's fb
+side held off, so that the whole tail current flows from the vea source.
+
+layout/kit_rules.py measures two of the kit's rules on the GDS: every part of an N+ area outside a
+well within 20 um of a substrate tie (LU.b), and the wider spaces beside wide metal (M1.e and M1.f,
+M2.e to M5.f, TM2.bR). `make check` runs it before signoff. On vr_core the worst LU.b distance is
+11.4 um and the least Metal1 space beside a wide line is 0.40 um. The kit's deck, which signoff's drc
+runs, passed a copy of vr_core without the nb row's ring (32 um) and small layouts with wide-metal
+spaces under the rule, so this script stands in for those rules (signoff/pending, kit_deck_rules).
+
+Two layout faults are planted in vr_core.toml: a Metal3 track drawn 0.2 um from its neighbour, which
+the DRC deck catches, and the nb row's substrate ring left out, which layout/kit_rules.py catches.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -199,7 +232,9 @@ first on PATH, so `make sim` and `make check` need no other set-up.
 |---|---|
 | `make sim` | netlists the schematics and runs the load step and the DC bench at the typical corner |
 | `make test` | the tests of the bench readers and of the operating-point scripts |
-| `make check` | what CI runs: netlists, `signoff run` on each configuration in signoff/, the open items, and the measurement tests |
+| `make layout` | builds vr_core's GDS from layout/vr_core.tcl |
+| `make kit-rules` | measures LU.b and the wide-metal spaces on vr_core's GDS |
+| `make check` | what CI runs: netlists, the layout and its rule measure, `signoff run` on each configuration in signoff/, the open items, and the tests |
 
 `make netlist` alone writes the leaf netlists to build/netlist from the xschem schematics. Two targets
 run outside CI: `make crossing` runs each block's shortest bench at the crossing corners of
@@ -212,7 +247,8 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
+| layout/ | vr_core's Magic script, the resistor-layer pass and the kit-rule measure |
 | benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation or disabled its operating point from ngspice's own op, and fail the run where that op fails or lands outside the deck's state; measure.py, which reads their results; step.py, which finds the pair's tail sinks in the netlist that signoff hands over and runs the step bench; crossing.toml, the crossing corners |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
-| tests/ | tests of measure.py, step.py, start.inc and start.sh, with their cases; tests/faults/ holds the planted faults |
+| signoff/ | the sign-off configurations of the regulator and of the drawn core, the copy of the locked limits, and pending |
+| tests/ | tests of measure.py, step.py, start.inc, start.sh and kit_rules.py, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

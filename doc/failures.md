@@ -419,5 +419,10 @@ with timestep too small at vin. A largest step of 100 ns instead of 200 ns runs 
   had their sources, which are at gnd, tapped to csrc and tsrc instead of their drains, so both nodes
   lost their switch and gnd gained two. Their drains are tapped now.
 - The kit's cap_cmim generator in Magic stops at 30 um, so CNMAX (73 um) is six units of 29.8 um, CKMAX
-  (43 um) three of 24.8 um and CDYN (32 um) two of 22.6 um, each within 0.3% of the area drawn in the schematic.
+  (43 um) three of 24.8 um and CDYN (32 um) two of 22.6 um, each within 0.3% of the schematic's area.
   LVS merges the parallel units, and the schematic keeps one device each.
+- With start's spine among the others beside the capacitors, the start node carried 128 fF of wiring
+  against the 75 fF of CKICK that kicks it on the en_i edge, and the core-alone shb bench took
+  4.76 us to bring the tail up at ss_hot (row shb_start at most 5 us; 2.69 us on the schematic).
+  start's spine now runs beside MSTK with CKICK above the small NMOS row: 47 fF and 3.63 us
+  (3.38 us at ss_cold).
