@@ -11,7 +11,7 @@ export PDK ?= ihp-sg13g2
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: netlist layout sim check test plots clean crossing enable-mismatch venv
+.PHONY: netlist layout extracted sim check test plots clean crossing enable-mismatch venv
 
 netlist: $(NETLISTS)
 
@@ -45,11 +45,18 @@ build/gds/vr_core.gds: layout/vr_core.tcl layout/resistor_layers.py | venv
 		grep -B2 -A2 "Error" build/gds/vr_core_magic.log; echo "Magic did not write vr_core"; exit 1; fi
 	python3 layout/resistor_layers.py build/gds/vr_core_magic.gds $@
 
+# vr_core's extraction for the benches: Magic's, through signoff, with the resistor bodies folded
+extracted: build/extracted/vr_core_folded.spice
+
+build/extracted/vr_core_folded.spice: build/gds/vr_core.gds build/netlist/vr_core.spice layout/fold_bodies.py
+	signoff extract signoff/vr_core.toml vr_core
+	python3 layout/fold_bodies.py build/extracted/vr_core.spice $@
+
 # vr_fb, the one schematic typed out by its generator
 xschem/%.sch: xschem/gen_%.py
 	python3 $<
 
-sim: netlist venv
+sim: netlist extracted venv
 	signoff sim signoff/vesper-rail.toml step --corner tt --samples 0
 	signoff sim signoff/vesper-rail.toml dc --corner tt --samples 0
 
@@ -63,7 +70,7 @@ test: venv
 	python3 -m pytest -q tests
 
 # the kit's rules measured on the core, every configuration whole, then the open items and the tests
-check: netlist layout venv
+check: netlist layout extracted venv
 	python3 layout/kit_rules.py build/gds/vr_core.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done

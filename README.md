@@ -195,9 +195,19 @@ is 405 by 151 um.
 | Routing | Source and drain leave a row downwards on Metal2 and gates upwards, each net runs along its channel on Metal3, and Metal4 spines join the channels. The pair's nets (mirror, vea, tail) and start keep their spines beside their devices. |
 
 signoff/vr_core.toml signs off the core alone. It passes the kit's DRC deck with no error and LVS with
-a match, and its extraction (capacitance only) is what every bench of signoff/vesper-rail.toml
-simulates in place of vr_ea and vr_shb. Its bench, benches/shb.sp, drives the core with the pair's fb
-side held off, so that the whole tail current flows from the vea source.
+a match, and its bench, benches/shb.sp, drives the core with the pair's fb side held off, so that the
+whole tail current flows from the vea source. Every bench of signoff/vesper-rail.toml simulates the
+core's extraction in place of vr_ea and vr_shb: Magic's netlist through `signoff extract`, capacitance
+only, with each resistor strip's body folded onto the strip's ends by layout/fold_bodies.py
+(`make extracted`). Magic leaves each body as a node that only capacitors reach, held to ground by
+1e15 Ohm only, which lies under ngspice's pivot tolerance.
+
+On the extracted core, ngspice's own op of a plain deck does not converge at ff_hot and 50 mA with gear
+and reltol 1e-4, and neither does the start of step_rest at ff_hot, which also begins at 50 mA. The
+schematic core converges in both. The four forms of the extraction that were tried each left one to
+four of the run's 453 operating points without a solution, and the same netlist converges once its
+capacitors, which carry no current in an operating point, are left out (doc/failures.md). If your
+plain deck of vr_ldo fails at that corner, use the schematic core there, which converged in every case.
 
 layout/kit_rules.py measures two of the kit's rules on the GDS: every part of an N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the wider spaces beside wide metal (M1.e and M1.f,
@@ -233,6 +243,7 @@ first on PATH, so `make sim` and `make check` need no other set-up.
 | `make sim` | netlists the schematics and runs the load step and the DC bench at the typical corner |
 | `make test` | the tests of the bench readers and of the operating-point scripts |
 | `make layout` | builds vr_core's GDS from layout/vr_core.tcl |
+| `make extracted` | extracts vr_core through signoff and folds its resistor bodies, for the benches |
 | `make kit-rules` | measures LU.b and the wide-metal spaces on vr_core's GDS |
 | `make check` | what CI runs: netlists, the layout and its rule measure, `signoff run` on each configuration in signoff/, the open items, and the tests |
 
@@ -247,8 +258,8 @@ mismatch samples at ff_hot and ss_cold and prints signoff's spread of each figur
 |---|---|
 | xschem/ | leaf schematics (one block a file) and xschemrc |
 | spice/ | vr_core, vr_ldo_open and vr_ldo, hand-written |
-| layout/ | vr_core's Magic script, the resistor-layer pass and the kit-rule measure |
+| layout/ | vr_core's Magic script, the resistor-layer pass, the fold of resistor bodies in its extraction, and the kit-rule measure |
 | benches/ | ngspice testbenches; plain.inc, vr_ldo as a user's plain deck sets it up (bench op); start.inc and start.sh, which give every bench that starts in regulation or disabled its operating point from ngspice's own op, and fail the run where that op fails or lands outside the deck's state; measure.py, which reads their results; step.py, which finds the pair's tail sinks in the netlist that signoff hands over and runs the step bench; crossing.toml, the crossing corners |
 | signoff/ | the sign-off configurations of the regulator and of the drawn core, the copy of the locked limits, and pending |
-| tests/ | tests of measure.py, step.py, start.inc, start.sh and kit_rules.py, with their cases; tests/faults/ holds the planted faults |
+| tests/ | tests of measure.py, step.py, start.inc, start.sh, fold_bodies.py and kit_rules.py, with their cases; tests/faults/ holds the planted faults |
 | doc/ | design review table, design failures, crossing runs, enable benches over mismatch, plots |

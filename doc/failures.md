@@ -426,3 +426,30 @@ with timestep too small at vin. A largest step of 100 ns instead of 200 ns runs 
   4.76 us to bring the tail up at ss_hot (row shb_start at most 5 us; 2.69 us on the schematic).
   start's spine now runs beside MSTK with CKICK above the small NMOS row: 47 fF and 3.63 us
   (3.38 us at ss_cold).
+
+## Operating points on the extracted core
+
+The first whole run with vr_core extracted (commit 09ad601, Magic's netlist as signoff writes it) left
+two of its 453 operating points without a value, where the schematic core of commit 67bed7a had left
+none: the plain deck at ss_cold and 3 mA with ngspice's default tolerances (op_vout), and the disabled
+start of enable_sink at ff_cold. Both stopped on a singular matrix. The extraction gives each of the 46
+rppd and rhigh strips' bodies a node that only capacitors reach, tied to ground through 1e15 Ohm, under
+ngspice's pivot tolerance of 1e-13. Each attempt below was replayed over all 453 operating points of
+that run, decks unchanged.
+
+1. Each body's capacitance folded onto its own strip's ends (layout/fold_bodies.py). The singular
+   matrices are gone and both failing cases converge, but the plain deck at ff_hot and 50 mA with gear
+   and reltol 1e-4 and the start of step_rest at ff_hot (also 50 mA) now fail. This netlist is the one
+   signed off.
+2. The folded netlist without its couplings under 0.1 fF (102 capacitors, 2.4 fF): three fail, the
+   plain deck at ff_hot and 50 mA with default tolerances, step_rest at ff_hot, and one dc mismatch
+   sample at ss_cold.
+3. Every chain of strips merged into one resistor, as in the schematic: four fail, the plain deck at
+   ff_hot and 50 mA with both tolerance sets and two loop runs.
+4. Every coupling capacitor turned into two capacitors to ground: one fails, the plain deck at ff_hot
+   and 50 mA with default tolerances.
+
+The folded netlist converges in both tolerance sets at ff_hot and 50 mA once its capacitors are left
+out, and capacitors carry no current in an operating point, so the failures follow the order in which
+ngspice factors the matrix rather than the circuit. The common weak point is ff_hot at 50 mA, which
+stays listed under op_vout.
