@@ -56,7 +56,7 @@ def row_table(values, label):
 
 
 def bench_table():
-    """Every figure that a bench prints at tt, read from its run logs."""
+    """Every figure that a bench prints at tt, read from its run logs and, for a command bench, its own log."""
     lines = ["| Bench | Condition | Figures at tt |", "|---|---|---|"]
     for bench in sorted((RUN / "spec").iterdir()):
         if not bench.is_dir():
@@ -65,7 +65,7 @@ def bench_table():
             if "sample" in folder.name:
                 continue
             figures = []
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = folder / log
                 if path.is_file():
                     figures += re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M)

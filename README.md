@@ -32,20 +32,20 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 
 | Row | Limit | Unit | At tt | Worst | Where | Kind |
 |---|---|---|---|---|---|---|
-| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | 80.17, 77.23, 79.52 | 74.44 | ff_hot iload=0.0001 | binding |
-| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | 2.371e+05 | ss_cold iload=0.05 sample 8 | stretch |
-| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | 3.123e+05 | ff_cold iload=0.05 sample 1 | stretch |
-| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 45.87 | 53.27 | ss_hot | binding |
-| Output at 2.8 V input and 50 mA | at least 2.45 | V | 2.493 | 2.492 | ss_cold iload=0.05 vdd=2.8 | binding |
-| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 33.48 | 33.48 | tt | binding |
-| Enable to output within 2% of final, 1 mA load | at most 100 | us | 58.02 | 75.54 | ss_cold | binding |
-| Peak input current after enable, 1 mA load | at most 80 | mA | 60.22 | 67.43 | ff_cold | binding |
-| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | 6.261 | ss_cold iload=0.01, sigma of 30 samples | binding |
-| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 54.98 | 41.08 | ss_hot iload=0.05 | stretch |
+| Loop phase margin at 0.1, 10 and 50 mA, drawn core extracted | at least 45 | deg | 79.79, 75.94, 78.48 | 74.2 | ff_hot iload=0.0001 | binding |
+| Loop unity-gain bandwidth at 50 mA, least over corners and mismatch (target) | at least 150000 | Hz | - | 2.327e+05 | ss_cold iload=0.05 sample 8 | stretch |
+| Loop unity-gain bandwidth at 50 mA, greatest over corners and mismatch (target) | at most 1.5e+06 | Hz | - | 3.027e+05 | ff_cold iload=0.05 sample 5 | stretch |
+| Output undershoot, load step 1 to 50 mA with 300 ns edges | at most 60 | mV | 47.25 | 55.25 | ss_hot | binding |
+| Output at 2.8 V input and 50 mA | at least 2.45 | V | 2.493 | 2.491 | ss_cold iload=0.05 vdd=2.8 | binding |
+| Quiescent current from VIN at no load, typical corner | at most 40 | uA | 33.47 | 33.47 | tt | binding |
+| Enable to output within 2% of final, 1 mA load | at most 100 | us | 58.02 | 75.55 | ss_cold | binding |
+| Peak input current after enable, 1 mA load | at most 80 | mA | 60.24 | 67.46 | ff_cold | binding |
+| Output error sigma from offset and divider mismatch, before trim | at most 8 | mV | - | 5.142 | ff_cold iload=0.01, sigma of 30 samples | binding |
+| Power-supply rejection at 10 kHz and 50 mA | at least 40 | dB | 54.72 | 40.97 | ss_hot iload=0.05 | stretch |
 | Input current with enable low, 105 C | at most 1 | uA | 0.2862 | 1.044 | ff_cold temp=105 | stretch |
 | Output voltage at 10 mA, typical corner | at least 2.475, at most 2.525 | V | 2.495 | 2.495 | tt iload=0.01 | binding |
-| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | 2.497, 2.495, 2.494 | 2.492 | ss_cold iload=0.05 | binding |
-| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 1.283, 2.535, 2.276 | 4.522 | ff_cold iload=0.01 | binding |
+| Output voltage from 0.1 to 50 mA | at least 2.45, at most 2.55 | V | 2.497, 2.495, 2.494 | 2.491 | ss_cold iload=0.05 | binding |
+| Gate buffer's own loop, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 1.302, 2.54, 2.289 | 4.522 | ff_cold iload=0.01 | binding |
 | Model's undershoot against the transistors', 1 to 50 mA step | at most 15 | % | - | no judged value | signoff/pending | binding |
 | Trim controller against its reference model, self-checking testbench in Icarus | at most 0 | - | - | no judged value | signoff/pending | binding |
 | Outputs that are unknown after reset, in Icarus | at most 0 | - | - | no judged value | signoff/pending | binding |
@@ -54,76 +54,76 @@ bandwidth within a factor of two over process, supply, temperature and mismatch.
 | Setup slack of the routed trim controller, fast corner, 5% derate | at least 0 | ns | - | no judged value | signoff/pending | binding |
 | Hold slack of the routed trim controller, fast corner, 5% derate | at least 0 | ns | - | no judged value | signoff/pending | binding |
 | Violations left after detailed routing of the trim controller | at most 0 | - | - | no judged value | signoff/pending | binding |
-| Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.494 | 2.492 | ss_cold | binding |
-| En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
-| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 60.22 | 68.11 | ff_cold | binding |
-| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 17.45 | 35.63 | ff_cold | binding |
-| Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | 80.14, 79, 77.92, 77.86 | 76.24 | ff_hot iload=0.005 | binding |
-| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.79, 79.99, 79.99 | 56.93 | ff_hot iload=0 | binding |
-| Bias reference and I_B up after en_i rises | at most 5 | us | 2.246 | 2.693 | ss_hot | binding |
-| Ring after each 1 us hold kick (10% of iload and at least 1 mA drawn, and 1 mA driven at 0 to 1 mA), peak to peak in the last third over the first | at most 0.5 | - | 4.957e-05, 9.74e-08, 1.006e-07, 1.593e-08, 2.052e-08, 0, 0, 1.2e-08, 0 | 0.001256 | ss_hot iload=0 | binding |
-| Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | 34.61, 34.74, 28.55, 23.79, 21.42, 20.41, 19.31, 27.68, 26.93, 26.54, 25.71, 23.05 | 14.99 | ff_hot iload=0.015 | binding |
-| Loop gain margin at 1 and 3 mA over 8 mismatch samples | at least 10 | dB | - | 18.2 | ff_hot iload=0.003 sample 1 | binding |
-| Loop phase margin at 18 and 20 mA, where the clamp takes over | at least 45 | deg | 80.01, 80.01 | 74.92 | ff_hot iload=0.018 | binding |
-| Loop gain margin at 10 mA | at least 10 | dB | 19.31 | 15.97 | ff_hot iload=0.01 | binding |
-| Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 105.4 | 107 | ff_cold | binding |
-| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.37 | 79.92 | ss_cold | binding |
-| Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 5.512, 7.081, 6.788 | 9.354 | ff_cold iload=0.01 | binding |
-| Output at the end of the enable run from the disabled state, 1 mA load | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
+| Enable into 50 mA reaches regulation (no hang) | at least 2.45 | V | 2.494 | 2.491 | ss_cold | binding |
+| En low for 1 us under 50 mA, output back in regulation | at least 2.45, at most 2.55 | V | 2.494 | 2.491 | ss_cold | binding |
+| Vin ramped from 0 in 10 us with en high, peak input current | at most 80 | mA | 60.24 | 68.14 | ff_cold | binding |
+| Re-enable at 1 mA with the output still near 2.43 V, peak input current | at most 80 | mA | 17.15 | 32.92 | ff_cold | binding |
+| Loop phase margin between 0.3 and 5 mA, where R_Z falls with the load | at least 45 | deg | 79.63, 78.5, 77.37, 77.19 | 75.66 | ff_hot iload=0.005 | binding |
+| Loop phase margin at no load and near the clamp's onset | at least 45 | deg | 68.73, 79.27, 79.17 | 56.91 | ff_hot iload=0 | binding |
+| Bias reference and I_B up after en_i rises | at most 5 | us | 2.66 | 3.636 | ss_hot | binding |
+| Ring after each 1 us hold kick (10% of iload and at least 1 mA drawn, and 1 mA driven at 0 to 1 mA), peak to peak in the last third over the first | at most 0.5 | - | 5.035e-05, 9.704e-08, 1e-07, 1.071e-07, 0, 8.419e-08, 0, 1.195e-08, 0 | 0.001298 | ss_hot iload=0 | binding |
+| Loop gain margin above the crossover, opened at the buffer input | at least 10 | dB | 35.57, 35.67, 29.49, 24.54, 22.7, 22.1, 27.19, 27.92, 27.18, 26.77, 25.9, 23.07 | 16.41 | ff_hot iload=0.015 | binding |
+| Loop gain margin at 1 and 3 mA over 8 mismatch samples | at least 10 | dB | - | 18.76 | ff_hot iload=0.003 sample 4 | binding |
+| Loop phase margin at 18 and 20 mA, where the clamp takes over | at least 45 | deg | 79.26, 79.25 | 72.9 | ff_hot iload=0.018 | binding |
+| Loop gain margin at 10 mA | at least 10 | dB | 27.19 | 17.08 | ff_hot iload=0.01 | binding |
+| Pair tail's peak through the 1 to 50 mA step, against its settled level at 50 mA | at most 110 | % | 105.8 | 107.6 | ff_cold | binding |
+| Pair tail's least value through the step, against its settled level at 1 mA | at least 75 | % | 85.39 | 79.94 | ss_cold | binding |
+| Gate buffer's own loop with the soft start armed, small-step overshoot at the pass gate (23% is 45 degrees) | at most 23 | % | 5.526, 7.081, 6.792 | 9.35 | ff_cold iload=0.01 | binding |
+| Output at the end of the enable run from the disabled state, 1 mA load | at least 2.45, at most 2.55 | V | 2.496 | 2.494 | ss_cold | binding |
 | Output at the end of the re-enable run at 1 mA | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
 | Output at the end of the vin ramp from 0 with en high | at least 2.45, at most 2.55 | V | 2.496 | 2.495 | ss_cold | binding |
-| Ring left after each hold kick, peak to peak of vout in the last third of its window less the drift | at most 0.05 | mV | 2.838e-05, 9.996e-08, 9.995e-08, 1.332e-12, 3.553e-12, 3.109e-12, 2.22e-12, 2.22e-12, 3.553e-12 | 0.0005514 | ss_hot iload=0 | binding |
-| Plain deck, ngspice's own op at 0 to 50 mA, both tolerance sets | at least 2.45, at most 2.55 | V | 2.498, 2.498, 2.497, 2.497, 2.496, 2.496, 2.495, 2.495, 2.494, 2.494 | 2.492 | ss_cold iload=0.05 tight=0 | binding |
-| Plain deck, least vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at least 2.45 | V | 2.494, 2.494 | 2.492 | ss_cold iload=0 sweep=1 tight=0 | binding |
+| Ring left after each hold kick, peak to peak of vout in the last third of its window less the drift | at most 0.05 | mV | 2.858e-05, 9.996e-08, 9.993e-08, 9.997e-08, 1.776e-12, 1e-07, 1.776e-12, 2.665e-12, 3.109e-12 | 0.0005659 | ss_hot iload=0 | binding |
+| Plain deck, ngspice's own op at 0 to 50 mA, both tolerance sets | at least 2.45, at most 2.55 | V | - | no judged value | signoff/pending | binding |
+| Plain deck, least vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at least 2.45 | V | 2.494, 2.494 | 2.491 | ss_cold iload=0 sweep=1 tight=0 | binding |
 | Plain deck, greatest vout of a DC load sweep from 0 to 50 mA in 0.5 mA steps | at most 2.55 | V | 2.498, 2.498 | 2.499 | ff_hot iload=0 sweep=1 tight=0 | binding |
-| Output's least value through a 0 to 50 mA wake-up after 1 ms at no load, 300 ns edges | at least 2.45 | V | 2.436 | 2.415 | ss_cold | binding |
-| Enable into a 50 mA current sink, peak input current | at most 80 | mA | 62.31 | 68.73 | ff_cold | binding |
-| Enable into a 50 mA current sink, output at the end of the run | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
+| Output's least value through a 0 to 50 mA wake-up after 1 ms at no load, 300 ns edges | at least 2.45 | V | - | no judged value | signoff/pending | binding |
+| Enable into a 50 mA current sink, peak input current | at most 80 | mA | 62.31 | 68.75 | ff_cold | binding |
+| Enable into a 50 mA current sink, output at the end of the run | at least 2.45, at most 2.55 | V | 2.494 | 2.491 | ss_cold | binding |
 | Enable into a 50 mA current sink, output within 2% of final | at most 1000 | us | 244 | 532.5 | ss_hot | binding |
-| En low for 10 us under a 50 mA current sink, peak input current after the second edge | at most 80 | mA | 60.86 | 67.89 | ff_cold | binding |
-| En low for 10 us under a 50 mA current sink, output at the end of the run | at least 2.45, at most 2.55 | V | 2.494 | 2.492 | ss_cold | binding |
-| En low for 10 us under a 50 mA current sink, output within 2% of final after the second edge | at most 1000 | us | 129.3 | 363.3 | ss_hot | binding |
+| En low for 10 us under a 50 mA current sink, peak input current after the second edge | at most 80 | mA | 60.9 | 67.9 | ff_cold | binding |
+| En low for 10 us under a 50 mA current sink, output at the end of the run | at least 2.45, at most 2.55 | V | 2.494 | 2.491 | ss_cold | binding |
+| En low for 10 us under a 50 mA current sink, output within 2% of final after the second edge | at most 1000 | us | 129.3 | 363.4 | ss_hot | binding |
 
-Source: schematic simulation, last signoff run. Worst is over every corner, load and mismatch sample that the row names.
+Source: simulation of vr_core extracted from its layout, with the other blocks as schematics, whole signoff run of commit 4299211. Worst is over every corner, load and mismatch sample that the row names.
 
 | Bench | Condition | Figures at tt |
 |---|---|---|
-| buffer | iload=0.0001 | overshoot_pct 1.283, armed_overshoot_pct 5.512 |
-| buffer | iload=0.01 | overshoot_pct 2.535, armed_overshoot_pct 7.081 |
-| buffer | iload=0.05 | overshoot_pct 2.276, armed_overshoot_pct 6.788 |
+| buffer | iload=0.0001 | overshoot_pct 1.302, armed_overshoot_pct 5.526 |
+| buffer | iload=0.01 | overshoot_pct 2.54, armed_overshoot_pct 7.081 |
+| buffer | iload=0.05 | overshoot_pct 2.289, armed_overshoot_pct 6.792 |
 | dc | iload=0.0001 | vout_v 2.497, vout_mv 2497 |
 | dc | iload=0.01 | vout_v 2.495, vout_mv 2495 |
 | dc | iload=0.05 | vout_v 2.494, vout_mv 2494 |
 | dc | iload=0.05 vdd 2.8 | vout_v 2.493, vout_mv 2493 |
-| enable | - | settle_us 58.02, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.04575 |
-| enable_50ma | - | settle_us 110.1, inrush_ma 60.05, vout_end_v 2.494, vea_ring_mv 0 |
-| enable_glitch | - | settle_us 52.61, inrush_ma 59.78, vout_end_v 2.494, vea_ring_mv 1e-07 |
-| enable_reen | - | settle_us 11.36, inrush_ma 17.45, vout_end_v 2.496, vea_ring_mv 0.000134 |
+| enable | - | settle_us 58.02, inrush_ma 60.24, vout_end_v 2.496, vea_ring_mv 0.03883 |
+| enable_50ma | - | settle_us 110.1, inrush_ma 60.07, vout_end_v 2.494, vea_ring_mv 0 |
+| enable_glitch | - | settle_us 52.58, inrush_ma 59.81, vout_end_v 2.494, vea_ring_mv 0 |
+| enable_reen | - | settle_us 11.43, inrush_ma 17.15, vout_end_v 2.496, vea_ring_mv 0.0001373 |
 | enable_sink | - | settle_us 244, inrush_ma 62.31, vout_end_v 2.494, vea_ring_mv 1e-07 |
-| enable_sink_reen | - | settle_us 129.3, inrush_ma 60.86, vout_end_v 2.494, vea_ring_mv 1e-07 |
-| enable_vinramp | - | settle_us 79.38, inrush_ma 60.22, vout_end_v 2.496, vea_ring_mv 0.08564 |
-| hold | iload=0 | ring_decay 4.957e-05, ring_late_mv 2.838e-05, zc_edges 0, zc_pp_mv 61.76 |
-| hold | iload=0.0003 | ring_decay 9.74e-08, ring_late_mv 9.996e-08, zc_edges 0, zc_pp_mv 29.89 |
-| hold | iload=0.001 | ring_decay 1.006e-07, ring_late_mv 9.995e-08, zc_edges 0, zc_pp_mv 16.03 |
-| hold | iload=0.003 | ring_decay 1.593e-08, ring_late_mv 1.332e-12, zc_edges 0, zc_pp_mv 4.363 |
-| hold | iload=0.01 | ring_decay 2.052e-08, ring_late_mv 3.553e-12, zc_edges 0, zc_pp_mv 2.661 |
-| hold | iload=0.018 | ring_decay 0, ring_late_mv 3.109e-12, zc_edges 0, zc_pp_mv 3.299 |
-| hold | iload=0.02 | ring_decay 0, ring_late_mv 2.22e-12, zc_edges 0, zc_pp_mv 3.453 |
-| hold | iload=0.025 | ring_decay 1.2e-08, ring_late_mv 2.22e-12, zc_edges 0, zc_pp_mv 3.811 |
-| hold | iload=0.05 | ring_decay 0, ring_late_mv 3.553e-12, zc_edges 0, zc_pp_mv 5.204 |
-| iq | - | iq_ua 33.48 |
-| loop | iload=0 | pm_deg 68.79, ugb_hz 2395, gm_db 34.61, peak_db -0.01776 |
-| loop | iload=0.0001 | pm_deg 80.17, ugb_hz 1.244e+04, gm_db 34.74, peak_db -0.001083 |
-| loop | iload=0.0003 | pm_deg 80.14, ugb_hz 2.314e+04, gm_db 28.55, peak_db -0.0126 |
-| loop | iload=0.001 | pm_deg 79, ugb_hz 3.914e+04, gm_db 23.79, peak_db -0.04704 |
-| loop | iload=0.003 | pm_deg 77.92, ugb_hz 6.439e+04, gm_db 21.42, peak_db -0.02358 |
-| loop | iload=0.005 | pm_deg 77.86, ugb_hz 8.671e+04, gm_db 20.41, peak_db -0.03762 |
-| loop | iload=0.01 | pm_deg 77.23, ugb_hz 1.432e+05, gm_db 19.31, peak_db -0.07718 |
-| loop | iload=0.015 | pm_deg 79.99, ugb_hz 1.652e+05, gm_db 27.68, peak_db -0.0425 |
-| loop | iload=0.018 | pm_deg 80.01, ugb_hz 1.791e+05, gm_db 26.93, peak_db -0.03643 |
-| loop | iload=0.02 | pm_deg 80.01, ugb_hz 1.879e+05, gm_db 26.54, peak_db -0.02116 |
-| loop | iload=0.025 | pm_deg 79.99, ugb_hz 2.083e+05, gm_db 25.71, peak_db -0.02746 |
-| loop | iload=0.05 | pm_deg 79.52, ugb_hz 2.894e+05, gm_db 23.05, peak_db -0.07139 |
+| enable_sink_reen | - | settle_us 129.3, inrush_ma 60.9, vout_end_v 2.494, vea_ring_mv 1e-07 |
+| enable_vinramp | - | settle_us 79.38, inrush_ma 60.24, vout_end_v 2.496, vea_ring_mv 0.07379 |
+| hold | iload=0 | ring_decay 5.035e-05, ring_late_mv 2.858e-05, zc_edges 0, zc_pp_mv 59.37 |
+| hold | iload=0.0003 | ring_decay 9.704e-08, ring_late_mv 9.996e-08, zc_edges 0, zc_pp_mv 29.09 |
+| hold | iload=0.001 | ring_decay 1e-07, ring_late_mv 9.993e-08, zc_edges 0, zc_pp_mv 15.75 |
+| hold | iload=0.003 | ring_decay 1.071e-07, ring_late_mv 9.997e-08, zc_edges 0, zc_pp_mv 4.324 |
+| hold | iload=0.01 | ring_decay 0, ring_late_mv 1.776e-12, zc_edges 0, zc_pp_mv 2.662 |
+| hold | iload=0.018 | ring_decay 8.419e-08, ring_late_mv 1e-07, zc_edges 0, zc_pp_mv 3.302 |
+| hold | iload=0.02 | ring_decay 0, ring_late_mv 1.776e-12, zc_edges 0, zc_pp_mv 3.458 |
+| hold | iload=0.025 | ring_decay 1.195e-08, ring_late_mv 2.665e-12, zc_edges 0, zc_pp_mv 3.819 |
+| hold | iload=0.05 | ring_decay 0, ring_late_mv 3.109e-12, zc_edges 0, zc_pp_mv 5.224 |
+| iq | - | iq_ua 33.47 |
+| loop | iload=0 | pm_deg 68.73, ugb_hz 2387, gm_db 35.57, peak_db -0.05139 |
+| loop | iload=0.0001 | pm_deg 79.79, ugb_hz 1.24e+04, gm_db 35.67, peak_db -0.02928 |
+| loop | iload=0.0003 | pm_deg 79.63, ugb_hz 2.309e+04, gm_db 29.49, peak_db -0.03197 |
+| loop | iload=0.001 | pm_deg 78.5, ugb_hz 3.912e+04, gm_db 24.54, peak_db -0.05245 |
+| loop | iload=0.003 | pm_deg 77.37, ugb_hz 6.437e+04, gm_db 22.7, peak_db -0.0256 |
+| loop | iload=0.005 | pm_deg 77.19, ugb_hz 8.66e+04, gm_db 22.1, peak_db -0.04844 |
+| loop | iload=0.01 | pm_deg 75.94, ugb_hz 1.423e+05, gm_db 27.19, peak_db -0.03307 |
+| loop | iload=0.015 | pm_deg 79.27, ugb_hz 1.647e+05, gm_db 27.92, peak_db -0.06538 |
+| loop | iload=0.018 | pm_deg 79.26, ugb_hz 1.787e+05, gm_db 27.18, peak_db -0.06042 |
+| loop | iload=0.02 | pm_deg 79.25, ugb_hz 1.874e+05, gm_db 26.77, peak_db -0.04559 |
+| loop | iload=0.025 | pm_deg 79.17, ugb_hz 2.077e+05, gm_db 25.9, peak_db -0.05277 |
+| loop | iload=0.05 | pm_deg 78.48, ugb_hz 2.884e+05, gm_db 23.07, peak_db -0.1001 |
 | op | iload=0.0001 tight 0 | vout_v 2.497 |
 | op | iload=0.0001 tight 1 | vout_v 2.497 |
 | op | iload=0.003 tight 0 | vout_v 2.496 |
@@ -136,25 +136,28 @@ Source: schematic simulation, last signoff run. Worst is over every corner, load
 | op | iload=0 sweep 1 tight 1 | vout_v 2.498, vout_min_v 2.494, vout_max_v 2.498 |
 | op | iload=0 tight 0 | vout_v 2.498 |
 | op | iload=0 tight 1 | vout_v 2.498 |
-| psr | iload=0.05 | psr_10k_db 54.98 |
-| shb | - | imin_ua 1.514, imax_ua 3.992, knee_ma 11, start_us 2.246 |
+| psr | iload=0.05 | psr_10k_db 54.72 |
+| shb | - | imin_ua 1.511, imax_ua 3.981, knee_ma 11, start_us 2.66 |
 | shutdown | temp 105 | ishdn_ua 0.2862 |
-| step | - | undershoot_mv 45.87, overshoot_mv 38.41, vea_ring_mv 0.0636, tail_peak_pct 105.4, tail_dip_pct 85.37 |
-| step_rest | - | vout_min_v 2.436, undershoot_mv 60.97, overshoot_mv 43.26, drain_peak_ma 0.1474 |
+| step | - | undershoot_mv 47.25, overshoot_mv 37.65, vea_ring_mv 0.1093, tail_peak_pct 105.8, tail_dip_pct 85.39 |
+| step_rest | - | vout_min_v 2.433, undershoot_mv 63.46, overshoot_mv 42.6, drain_peak_ma 0.1441 |
 
 <!-- end of results -->
 
-The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 67bed7a on
+The tables above come from the whole `signoff run signoff/vesper-rail.toml` of commit 4299211 on
 2026-12-25, run by .ci/run on a clean clone: 483 bench runs and the planted fault's rerun of
-gain_margin_10ma, 22.4 minutes on 8 cores (23.0 for the whole of .ci/run), verdict SIGNOFF OPEN. Every
-run gave a value. The open rows are the ones that signoff/pending lists: step_rest_vout_min and the rows
-of parts not built yet. Every figure above comes from schematic simulation of the xschem leaf cells with
-the kit's device models, the estimated wire loads of spice/vr_ldo_open.spice and junction areas from the
-kit's device subcircuits. Nothing is extracted yet, and the Python model is not built yet.
+gain_margin_10ma, 22.8 minutes on 8 cores (24.1 for the whole of .ci/run, with signoff/vr_core.toml),
+verdict SIGNOFF OPEN. vr_core is simulated from its extraction (see Layout) and every other block from
+its xschem schematic, with the kit's device models, the estimated wire loads between the blocks of
+spice/vr_ldo_open.spice and junction areas from the kit's device subcircuits. The open rows are the
+ones that signoff/pending lists: op_vout, whose plain deck at ff_hot and 50 mA does not converge on the
+extracted core, step_rest_vout_min, which has no value at ff_hot for the same reason, and the rows of
+parts not built yet. The Python model is not built yet.
 
 Every bench that starts in regulation or disabled takes its operating point from ngspice's own op, as
-a plain deck would, and in that run all 393 of them converged in the state that their deck names.
-Where op fails, benches/start.sh says so in start.txt and the run gives no value.
+a plain deck would, and in that run 392 of the 393 converged in the state that their deck names; the
+start of step_rest at ff_hot did not. Where op fails, benches/start.sh says so in start.txt and the
+run gives no value.
 
 ## Design
 
@@ -171,8 +174,8 @@ Where op fails, benches/start.sh says so in start.txt and the run gives no value
 
 The bleed in vr_fb keeps 15 uA in the pass at no load. The loop is opened at the buffer input for its
 bench, so the local loops through vg (the adaptive and dynamic bias paths) are inside the measured loop
-gain. At tt the loop bench gave 68.8 to 80.2 degrees and at least 19.3 dB of gain margin from no load to 50 mA
-(the whole signoff run above, schematic). Every leaf is a schematic drawn in xschem, with each size's
+gain. At tt the loop bench gave 68.7 to 79.8 degrees and at least 22.1 dB of gain margin from no load to 50 mA
+(the whole signoff run above, vr_core extracted). Every leaf is a schematic drawn in xschem, with each size's
 reason beside its device, except vr_fb, a regular string that gen_vr_fb.py writes, so edit that script
 rather than vr_fb.sch. While en is low, switches hold every bias line and mirror node at its off rail.
 
@@ -205,9 +208,18 @@ only, with each resistor strip's body folded onto the strip's ends by layout/fol
 On the extracted core, ngspice's own op of a plain deck does not converge at ff_hot and 50 mA with gear
 and reltol 1e-4, and neither does the start of step_rest at ff_hot, which also begins at 50 mA. The
 schematic core converges in both. The four forms of the extraction that were tried each left one to
-four of the run's 453 operating points without a solution, and the same netlist converges once its
-capacitors, which carry no current in an operating point, are left out (doc/failures.md). If your
+four of the run's 453 operating points without a solution, and the plain deck at ff_hot and 50 mA
+converges on the same netlist once its capacitors, which carry no current in an operating point, are
+left out (doc/failures.md). If your
 plain deck of vr_ldo fails at that corner, use the schematic core there, which converged in every case.
+
+The core-alone rows of signoff/vr_core.toml, from the same CI run (extracted layout):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Pair tail with no sense current (I_min) | 0.8 to 2.5 uA | 1.51 | 1.06 | 2.14 |
+| Pair tail at the sense current of a 50 mA load, held by the clamp (I_max) | 2 to 8 uA | 3.98 | 2.30 | 6.34 |
+| Pair tail up after en_i rises | at most 5 us | 2.66 | 3.38 | 2.44 |
 
 layout/kit_rules.py measures two of the kit's rules on the GDS: every part of an N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the wider spaces beside wide metal (M1.e and M1.f,
@@ -215,6 +227,26 @@ M2.e to M5.f, TM2.bR). `make check` runs it before signoff. On vr_core the worst
 11.4 um and the least Metal1 space beside a wide line is 0.40 um. The kit's deck, which signoff's drc
 runs, passed a copy of vr_core without the nb row's ring (32 um) and small layouts with wide-metal
 spaces under the rule, so this script stands in for those rules (signoff/pending, kit_deck_rules).
+
+The core's drawing moves the rows below most. The schematic figures come from the whole run of
+commit 67bed7a and the extracted ones from the whole run named under Results, both worst over the five
+corners and, where a row takes them, its mismatch samples.
+
+| Row | Schematic | Extracted | Difference |
+|---|---|---|---|
+| Phase margin at 0.1 mA, least | 74.44 deg (ff_hot) | 74.20 deg (ff_hot) | -0.24 deg |
+| Phase margin at 10 mA, least | 76.38 deg (ff_hot) | 75.58 deg (ff_hot) | -0.80 deg |
+| Phase margin at 50 mA, least | 78.58 deg (ff_hot) | 77.58 deg (ff_hot) | -1.00 deg |
+| Phase margin at tt, 0.1, 10 and 50 mA | 80.17, 77.23, 79.52 deg | 79.79, 75.94, 78.48 deg | -0.4 to -1.3 deg |
+| Bandwidth at 50 mA over corners and 8 samples | 237.1 to 312.3 kHz, spread 1.32 | 232.7 to 302.7 kHz, spread 1.30 | 2 to 3% lower |
+| Output error sigma, 30 samples at 10 mA | 6.26 mV | 5.14 mV | -1.12 mV |
+| Undershoot, 1 to 50 mA | 45.87 mV at tt, 53.27 mV at ss_hot | 47.25 mV at tt, 55.25 mV at ss_hot | +1.0 to +2.0 mV |
+| Bias start after en_i | 2.69 us at ss_hot | 3.64 us at ss_hot | +0.94 us |
+
+The pair and its mirror are drawn as parallel halves, whose mismatch the samples draw afresh, and a
+sigma from 30 samples is known only to about 13%, so the lower output error lies within the sampling
+spread of two such estimates and is not credited to the drawing. The bias starts later because of the wiring on its start-up and
+bias lines (doc/failures.md, "Drawing vr_core").
 
 Two layout faults are planted in vr_core.toml: a Metal3 track drawn 0.2 um from its neighbour, which
 the DRC deck catches, and the nb row's substrate ring left out, which layout/kit_rules.py catches.
