@@ -70,8 +70,7 @@ test: venv
 	python3 -m pytest -q tests
 
 # the kit's rules measured on the core, every configuration whole, then the open items and the tests
-check: netlist layout extracted venv
-	python3 layout/kit_rules.py build/gds/vr_core.gds
+check: netlist kit-rules extracted venv
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
@@ -104,7 +103,6 @@ enable-mismatch: netlist venv
 		echo "$$c $$b exit $$?"; done; done
 	@grep -h 'mismatch:\|gave no value' build/enable_mismatch/*.log
 
-# the project's own measure of LU.b and the wide-metal spaces on the layout
 # the project's own measure of LU.b and the wide-metal spaces on the drawn core
 .PHONY: kit-rules
 kit-rules: layout venv

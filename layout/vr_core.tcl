@@ -34,22 +34,12 @@ proc device {inst type x y parameters} {
     load $::top
 }
 
-proc nmos {inst x y w l} {
-    device $inst sg13_hv_nmos $x $y [list w $w l $l nf 1 m 1 guard 0 botc 0]
-    set ::width($inst) $w
-    return [expr {$x + $l + 0.68}]
-}
-
-proc pmos {inst x y w l} {
-    device $inst sg13_hv_pmos $x $y [list w $w l $l nf 1 m 1 guard 0 botc 0]
-    set ::width($inst) $w
-    return [expr {$x + $l + 0.68}]
-}
-
-# a row of devices of one type, bottoms aligned; returns the x after the last one
+# a row of nmos or pmos devices, bottoms aligned; returns the x after the last one
 proc row {type y x gap devices} {
     foreach {inst w l} $devices {
-        set x [expr {[$type $inst $x $y $w $l] + $gap}]
+        device $inst sg13_hv_$type $x $y [list w $w l $l nf 1 m 1 guard 0 botc 0]
+        set ::width($inst) $w
+        set x [expr {$x + $l + 0.68 + $gap}]
     }
     return [expr {$x - $gap}]
 }
@@ -116,7 +106,7 @@ proc spine {net x {heights {}}} {
         [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
-# substrate ring around a row, tied to gnd at its left side through a stack to the track at y
+# ring of substrate taps
 proc substrate_ring {x1 y1 x2 y2} {
     ring psubdiff psubdiffcont $x1 $y1 $x2 $y2
 }
@@ -143,7 +133,6 @@ proc port_label {name layer x y} {
     port make
 }
 
-
 # resistor strip of the bank with its pads at the bottom (R2) and the top (R1)
 proc strip {inst type x y l} {
     device $inst $type $x $y [list w 0.5 l $l m 1 nx 1 bar 0 guard 0]
@@ -156,8 +145,7 @@ proc jumper {a b} {
     rect m2 [expr {min($xa, $xb) - 0.18}] [expr {$ya - 0.18}] [expr {max($xa, $xb) + 0.18}] [expr {$ya + 0.18}]
 }
 
-# MIM array of nx by ny units on a common Metal5 bottom plate, top plates joined on TopMetal1;
-# returns its outline
+# MIM array of nx by ny units on a common Metal5 bottom plate, top plates joined on TopMetal1
 proc mim {name x y w nx ny} {
     set cell [expr {$w + 1.2}]
     set pitch [expr {$cell + 0.6}]
@@ -178,7 +166,6 @@ proc mim {name x y w nx ny} {
         set xc [expr {$x + $i * $pitch + $middle}]
         rect metal6 [expr {$xc - 1.0}] [expr {$y + 1.0}] [expr {$xc + 1.0}] [expr {$y2 - 1.0}]
     }
-    return [list $x $y $x2 $y2]
 }
 
 # bottom plate's tab on Metal5 at height y, left of the array, down to a Metal3 track
@@ -231,7 +218,7 @@ set x0 76
 
 # start-up pull-up, 400 um long
 set y 6
-pmos MSTP 2 $y 0.5 400
+row pmos $y 2 0 {MSTP 0.5 400}
 tap start 3.2 {MSTP.D}
 tap vin 2.0 {MSTP.S}
 tap en_b 10.2 {MSTP.G}
@@ -284,7 +271,7 @@ foreach inst $switches { lappend list $inst 1 0.45 }
 set xe [row nmos $y [expr {$x + 1.5}] $gap $list]
 foreach inst {DP1 DP2 DT1 DT2 MCH MDE MADA1} { diode $inst }
 tap gnd 59.5 [concat [pins S DP1 DP2 DT1 DT2 MDE MDM MADA1 MADA2 MZS MSTK {*}$switches] [pins D DP1 DP2 DT1 DT2]]
-tap tail 60.5 [pins S M1a M1b M2a M2b] 
+tap tail 60.5 [pins S M1a M1b M2a M2b]
 tap tail 60.5 [pins D MTAIL1 MTAIL2]
 tap mirror 61.5 [pins D M1a M1b]
 tap vea 62.5 [pins D M2a M2b]
@@ -402,19 +389,19 @@ tap rs 150 {RCOREa.R1}
 
 # MIM capacitors, top plate first: CNMAX nmax to gnd, CKMAX en_i to nmax, CDYN vg to dq,
 # CF isf to gnd, CKICK en_i to start. Units stay within the generator's 30 um.
-set x 278
-lassign [mim CNMAX $x 15 29.8 3 2] - - xe
-bottom_tab gnd $x 20
-top_tab nmax $x 50
-mim CKMAX $x 80 24.8 3 1
-bottom_tab nmax $x 84
-top_tab en_i $x 104
-mim CDYN $x 110 22.6 2 1
-bottom_tab dq $x 126
-top_tab vg $x 131
-mim CF $x 137 14 1 1
-bottom_tab gnd $x 147
-top_tab isf $x 144
+set caps 278
+mim CNMAX $caps 15 29.8 3 2
+bottom_tab gnd $caps 20
+top_tab nmax $caps 50
+mim CKMAX $caps 80 24.8 3 1
+bottom_tab nmax $caps 84
+top_tab en_i $caps 104
+mim CDYN $caps 110 22.6 2 1
+bottom_tab dq $caps 126
+top_tab vg $caps 131
+mim CF $caps 137 14 1 1
+bottom_tab gnd $caps 147
+top_tab isf $caps 144
 
 # CKICK sits above the small NMOS row beside start's spine, to keep start's wiring short beside
 # the 75 fF that kicks it
@@ -453,7 +440,7 @@ port_label isns m4 65.9 80
 port_label fb m3 [lindex $::pin(M1a.G) 0] 88.5
 port_label vref m3 [lindex $::pin(M2a.G) 0] 89.5
 port_label ibuf m3 [lindex $::pin(MBUF1.D) 0] 29.5
-port_label vg m3 [expr {278 - 5.5}] 131
+port_label vg m3 [expr {$caps - 5.5}] 131
 
 # GDS for the resistor-layer pass (layout/resistor_layers.py)
 select clear
