@@ -5,8 +5,9 @@ The plan was reviewed before design work began, by reading and hand calculation 
 specification. Each failing case below was fixed in the plan, and the table names the row or run
 of signoff/vesper-rail.toml that covers it. A covering row that is not met yet is listed in
 signoff/pending with its reason. Rows T1 to T9 come from simulating the first cut, U1 to U5 from
-reading the revised plan, V1 to V13 from running the revision as a user would, and W1 to W5 from
-reading the plan that followed.
+reading the revised plan, V1 to V13 from running the revision as a user would, W1 to W5 from
+reading the plan that followed, and X1, a limitation kept as it is, from start-up under a
+current-source load.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +273,9 @@ reading the plan that followed.
      - minor
      - zc stays continuous.
      - rows op_vout at 3 mA
+   * - X1
+     - Under a load keeping most of 50 mA below 0.2 V, vout waits near 0 V for the arming timer
+       (tt, slow corners); inrush exceeds 80 mA.
+     - note
+     - Kept for the 1 mA inrush margin.
+     - README vr_en row
